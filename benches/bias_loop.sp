@@ -15,20 +15,16 @@ Cref iref 0 0.1p
 * BIAS, LOOP OPENED AT THE REFERENCE COLLECTORS
 * bias_mirror joins these two halves directly. Vprobe also carries the DC
 * current of the two reference units.
-xfeed iref nref biso vb_driver vb_output vb_cascode vcc 0 bias_feed
-xref coll biso 0 bias_reference
+xfeed iref nref biso vb_driver vb_output vb_cascode vcc gnd_bias bias_feed
+xref coll biso gnd_bias bias_reference
+Lret_bias gnd_bias 0 {l_ret_bias}
 Vprobe nref coll dc 0 ac 1
 Iprobe 0 nref dc 0 ac 0
 
 * LOADS
 Rin_s rfin_s 0 50
-Cblk1 rfin_s b1 100p
-xdrv b1 dout vb_driver vcc 0 driver_stage
-xout dout ocoll pad vb_output vb_cascode vcc 0 output_stage
-XLout ocoll vcc inductor_q12 l={l_out}
-xesd pad tank vcc 0 pad_protection
-XLn tank 0 inductor_q12 l={l_n}
-Cpad pad 0 30f
+Cblk1 rfin_s rfin 100p
+xpath rfin pad vb_driver vb_output vb_cascode vcc 0 signal_path
 Cblk2 pad p2 100p
 Rload p2 0 50
 

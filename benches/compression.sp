@@ -41,9 +41,9 @@ foreach pin -30 -25 -24 -23 -22 -21 -20 -19 -18 -17 -16 -15 -14 -13 -12 -11 -10
 end
 
 * STRESS AT THE LAST, MOST COMPRESSED LEVEL
-let vce_cb = v(xdut.coll) - v(xdut.xout.mid)
-let vce_ce = v(xdut.xout.mid)
-let vce_drv = v(xdut.xdrv.c) - v(xdut.xdrv.e)
+let vce_cb = v(xdut.xpath.coll) - v(xdut.xpath.xout.mid)
+let vce_ce = v(xdut.xpath.xout.mid) - v(xdut.xpath.emit)
+let vce_drv = v(xdut.xpath.xdrv.c) - v(xdut.xpath.xdrv.e)
 meas tran cbpk max vce_cb from=0.9n to=1.2n
 meas tran cemin min vce_ce from=0.9n to=1.2n
 meas tran cepk max vce_ce from=0.9n to=1.2n

@@ -6,9 +6,7 @@ Chbm_pd src_pd 0 100p ic=2000
 Rhbm_pd src_pd rise_pd 1.5k
 Lhbm_pd rise_pd sense_pd 1.36u        ; 2 ns rise into a short
 Vsense_pd sense_pd pad_pd 0
-xesd_pd pad_pd tank_pd vcc_pd vss_pd pad_protection
-XLn_pd tank_pd vss_pd inductor_q12 l={l_n}
-Cpad_pd pad_pd vss_pd 30f
+xnet_pd pad_pd vcc_pd vss_pd pad_network
 Rwire_pd vcc_pd 0 0.2
 Rfloat_pd vss_pd 0 10meg
 
@@ -17,9 +15,7 @@ Chbm_ns src_ns 0 100p ic=-2000
 Rhbm_ns src_ns rise_ns 1.5k
 Lhbm_ns rise_ns sense_ns 1.36u
 Vsense_ns sense_ns pad_ns 0
-xesd_ns pad_ns tank_ns vcc_ns vss_ns pad_protection
-XLn_ns tank_ns vss_ns inductor_q12 l={l_n}
-Cpad_ns pad_ns vss_ns 30f
+xnet_ns pad_ns vcc_ns vss_ns pad_network
 Rwire_ns vss_ns 0 0.2
 Rfloat_ns vcc_ns 0 10meg
 

@@ -7,9 +7,7 @@ Rsup vsrc vs1 0.2
 Lsup vs1 vcc 0.5n
 
 * NETWORK
-xesd pad tank vcc 0 pad_protection
-XLn tank 0 inductor_q12 l={l_n}
-Cpad pad 0 30f
+xnet pad vcc 0 pad_network
 
 * PORTS
 Vp1 p1 0 dc 0 ac 1 portnum 1 z0 50

@@ -27,9 +27,9 @@ let dc_power = pavg*1000
 echo "dc_power_mw = $&dc_power"
 
 * DC VCE OF EACH HBT GROUP
-let vce_drv = v(xdut.xdrv.c) - v(xdut.xdrv.e)
-let vce_ce = v(xdut.xout.mid)
-let vce_cb = v(xdut.coll) - v(xdut.xout.mid)
+let vce_drv = v(xdut.xpath.xdrv.c) - v(xdut.xpath.xdrv.e)
+let vce_ce = v(xdut.xpath.xout.mid) - v(xdut.xpath.emit)
+let vce_cb = v(xdut.xpath.coll) - v(xdut.xpath.xout.mid)
 let vce_ref = v(xdut.xbias.nref)
 meas tran vdrv avg vce_drv from=500n to=600n
 meas tran vce avg vce_ce from=500n to=600n
@@ -42,7 +42,7 @@ echo "ref_vce_v = $&vref"
 
 * DRIVER BASE CURRENT
 * Read across the 500 ohm of ballast (four 2 kohm rppd), nominal value.
-let ib_drv = (v(xdut.vb_driver) - v(xdut.b1))/500*1e6
+let ib_drv = (v(xdut.vb_driver) - v(xdut.xpath.b1))/500*1e6
 meas tran ibd avg ib_drv from=500n to=600n
 echo "drv_base_current_ua = $&ibd"
 

@@ -18,9 +18,11 @@ XRb4 vb base vss rppd w=0.5u l=3.6u b=0
 * COLLECTOR FEED
 XLc c feed inductor_q12 l=77.4p                 ; resonates the collector and interstage
 XRdrop vcc feed vss rppd w=4u l=2.2u b=0        ; 160 ohm, keeps Vce at 1.3 V or less at 2.1 V
-XCd1 feed vss cap_cmim w=25u l=25u
-XCd2 feed vss cap_cmim w=25u l=25u
+XCd1 feed vss vss cap_rfcmim w=18.3u l=18.3u wfeed=17u  ; 2 pF in four small plates
+XCd2 feed vss vss cap_rfcmim w=18.3u l=18.3u wfeed=17u
+XCd3 feed vss vss cap_rfcmim w=18.3u l=18.3u wfeed=17u
+XCd4 feed vss vss cap_rfcmim w=18.3u l=18.3u wfeed=17u
 
 * INTERSTAGE
-XCis c out cap_cmim w=9.2u l=9.2u               ; 127 fF series arm into the output stage base
+XCis c out vss cap_rfcmim w=9.2u l=9.2u wfeed=8u  ; 127 fF series arm into the output stage base
 .ends driver_stage

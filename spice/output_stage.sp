@@ -1,28 +1,28 @@
 * Output stage: cascode of 20 CE and 20 CB unit npn13G2 with the series
 * output cap. The shunt inductor from coll to VCC is in the top netlist.
-.subckt output_stage in coll pad vb vbc vcc vss
+.subckt output_stage in coll pad vb vbc vcc vss emit byp dec
 
 * COMMON EMITTER
-XQce1 mid in vss vss npn13G2 Nx=1 le=0.9u we=0.07u  ; 30 mA in 20 units, 1.5 mA each
-XQce2 mid in vss vss npn13G2 Nx=1 le=0.9u we=0.07u
-XQce3 mid in vss vss npn13G2 Nx=1 le=0.9u we=0.07u
-XQce4 mid in vss vss npn13G2 Nx=1 le=0.9u we=0.07u
-XQce5 mid in vss vss npn13G2 Nx=1 le=0.9u we=0.07u
-XQce6 mid in vss vss npn13G2 Nx=1 le=0.9u we=0.07u
-XQce7 mid in vss vss npn13G2 Nx=1 le=0.9u we=0.07u
-XQce8 mid in vss vss npn13G2 Nx=1 le=0.9u we=0.07u
-XQce9 mid in vss vss npn13G2 Nx=1 le=0.9u we=0.07u
-XQce10 mid in vss vss npn13G2 Nx=1 le=0.9u we=0.07u
-XQce11 mid in vss vss npn13G2 Nx=1 le=0.9u we=0.07u
-XQce12 mid in vss vss npn13G2 Nx=1 le=0.9u we=0.07u
-XQce13 mid in vss vss npn13G2 Nx=1 le=0.9u we=0.07u
-XQce14 mid in vss vss npn13G2 Nx=1 le=0.9u we=0.07u
-XQce15 mid in vss vss npn13G2 Nx=1 le=0.9u we=0.07u
-XQce16 mid in vss vss npn13G2 Nx=1 le=0.9u we=0.07u
-XQce17 mid in vss vss npn13G2 Nx=1 le=0.9u we=0.07u
-XQce18 mid in vss vss npn13G2 Nx=1 le=0.9u we=0.07u
-XQce19 mid in vss vss npn13G2 Nx=1 le=0.9u we=0.07u
-XQce20 mid in vss vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQce1 mid in emit vss npn13G2 Nx=1 le=0.9u we=0.07u  ; 30 mA in 20 units, 1.5 mA each
+XQce2 mid in emit vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQce3 mid in emit vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQce4 mid in emit vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQce5 mid in emit vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQce6 mid in emit vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQce7 mid in emit vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQce8 mid in emit vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQce9 mid in emit vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQce10 mid in emit vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQce11 mid in emit vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQce12 mid in emit vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQce13 mid in emit vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQce14 mid in emit vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQce15 mid in emit vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQce16 mid in emit vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQce17 mid in emit vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQce18 mid in emit vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQce19 mid in emit vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQce20 mid in emit vss npn13G2 Nx=1 le=0.9u we=0.07u
 
 * BASE BALLAST
 XRb1 vb in vss rppd w=0.5u l=3.6u b=0  ; 2 kohm a unit as at the reference
@@ -69,16 +69,33 @@ XQcb19 coll cbb mid vss npn13G2 Nx=1 le=0.9u we=0.07u
 XQcb20 coll cbb mid vss npn13G2 Nx=1 le=0.9u we=0.07u
 
 * CB BASE FEED AND BYPASS
+* Eight small plates in place of two large ones, so that the bypass stays
+* capacitive at 60 GHz with its plate and feed inductance.
 XRcbb vbc cbb vss rppd w=4u l=0.5u b=0  ; 50 ohm, isolates the bypass from the stack
-XCbyp1 cbb vss cap_cmim w=26u l=26u     ; 2 pF in two caps, low impedance at 60 GHz
-XCbyp2 cbb vss cap_cmim w=26u l=26u
+XCbyp1 cbb byp vss cap_rfcmim w=13u l=13u wfeed=11.8u  ; 2 pF in eight
+XCbyp2 cbb byp vss cap_rfcmim w=13u l=13u wfeed=11.8u
+XCbyp3 cbb byp vss cap_rfcmim w=13u l=13u wfeed=11.8u
+XCbyp4 cbb byp vss cap_rfcmim w=13u l=13u wfeed=11.8u
+XCbyp5 cbb byp vss cap_rfcmim w=13u l=13u wfeed=11.8u
+XCbyp6 cbb byp vss cap_rfcmim w=13u l=13u wfeed=11.8u
+XCbyp7 cbb byp vss cap_rfcmim w=13u l=13u wfeed=11.8u
+XCbyp8 cbb byp vss cap_rfcmim w=13u l=13u wfeed=11.8u
 
 * OUTPUT
-XCs coll pad cap_cmim w=45u l=45u       ; 3 pF series, DC block to the pad
+XCs1 coll pad vss cap_rfcmim w=18.3u l=18.3u wfeed=17u  ; 3 pF series in six, DC block to the pad
+XCs2 coll pad vss cap_rfcmim w=18.3u l=18.3u wfeed=17u
+XCs3 coll pad vss cap_rfcmim w=18.3u l=18.3u wfeed=17u
+XCs4 coll pad vss cap_rfcmim w=18.3u l=18.3u wfeed=17u
+XCs5 coll pad vss cap_rfcmim w=18.3u l=18.3u wfeed=17u
+XCs6 coll pad vss cap_rfcmim w=18.3u l=18.3u wfeed=17u
 
 * VCC DECOUPLING
-XCdec1 vcc vss cap_cmim w=25u l=25u     ; 1 pF each, short straps to L_out's supply end
-XCdec2 vcc vss cap_cmim w=25u l=25u
-XCdec3 vcc vss cap_cmim w=25u l=25u
-XCdec4 vcc vss cap_cmim w=25u l=25u
+XCdec1 vcc dec vss cap_rfcmim w=18.3u l=18.3u wfeed=17u  ; 4 pF in eight at L_out supply end
+XCdec2 vcc dec vss cap_rfcmim w=18.3u l=18.3u wfeed=17u
+XCdec3 vcc dec vss cap_rfcmim w=18.3u l=18.3u wfeed=17u
+XCdec4 vcc dec vss cap_rfcmim w=18.3u l=18.3u wfeed=17u
+XCdec5 vcc dec vss cap_rfcmim w=18.3u l=18.3u wfeed=17u
+XCdec6 vcc dec vss cap_rfcmim w=18.3u l=18.3u wfeed=17u
+XCdec7 vcc dec vss cap_rfcmim w=18.3u l=18.3u wfeed=17u
+XCdec8 vcc dec vss cap_rfcmim w=18.3u l=18.3u wfeed=17u
 .ends output_stage

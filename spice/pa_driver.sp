@@ -1,4 +1,4 @@
-* 60 GHz PA driver, top netlist: leaves, off-core inductors, pad and wire estimates
+* 60 GHz PA driver, top netlist: leaves, off-core inductors, straps, returns, pad and wire estimates
 .include input_match.sp
 .include driver_stage.sp
 .include output_stage.sp
@@ -8,28 +8,84 @@
 .param l_n = 15p    ; L_N, shared with the network, hbm and bias_loop benches
 .param l_out = 106p ; with XCs, resonates the cascode output at 60 GHz
 
-.subckt pa_driver rfin pad iref vcc vss
+* STRAP AND RETURN INDUCTANCE
+* Grover's partial self-inductance of a straight bar of length len and width
+* wid, in metres, on TopMetal2 (3 um thick). It ignores the ground plane under
+* the strap, so it reads high, which is the safe side for stability.
+.func lbar(len, wid) {2e-7*len*(ln(2*len/(wid + 3u)) + 0.5 + 0.2235*(wid + 3u)/len)}
+
+* Plate and feed inductance of a MIM plate of side l, w with a feed of width
+* wfeed, in the kit's formulas for cap_rfcmim (capacitors_mod.lib), for the
+* cap_cmim devices that the specification names.
+.func lplate(l, w) {(0.353158*l/1u + 0.485684*l/w)*1e-12}
+.func lfeed(w, wfeed) {(6.03468 + 0.0814268*w/1u - 0.821243*ln(wfeed/1u)/ln(1.55))*1e-12}
+
+* strap_scale doubles every strap and return in the stability variant of the
+* sparam testbench.
+.param strap_scale = 1
+.param l_strap_emit = {lbar(12u, 40u)}  ; CE emitter bar to the stage ground
+.param l_strap_byp = {lbar(15u, 12u)}   ; cascode-base bypass to the CE emitter bar
+.param l_strap_dec = {lbar(20u, 12u)}   ; output decoupling to the CE emitter bar
+.param l_strap_esd_dec = {lbar(20u, 12u)} ; pad decoupling to the pad ground
+.param l_strap_tank = {lbar(25u, 10u)}  ; tank terminal to L_N
+.param l_cn = {(lplate(45u, 45u) + lfeed(45u, 40u))/2} ; two 45 um C_N plates on 40 um feeds
+
+* Each stage reaches the pad ground through its own ground plane.
+.param l_ret_in = 5p
+.param l_ret_drv = 8p
+.param l_ret_out = 5p
+.param l_ret_bias = 10p
+
+* Pad protection with its straps, C_N's plate inductance, L_N and the pad.
+.subckt pad_network pad vcc vss
+xesd pad tank vcc vss dec pad_protection
+Lstrap_dec dec vss {strap_scale*l_strap_esd_dec}
+Lstrap_tank tank tank_cn {strap_scale*l_strap_tank}
+Lcn tank_cn tank_ln {l_cn}                 ; C_N's plate and feed, in the tank branch
+XLn tank_ln vss inductor_q12 l={l_n}       ; tunes D_P, D_N, C_C and the pad
+Cpad pad vss 30f                           ; bond pad
+Cw_tank tank vss 3f
+.ends pad_network
+
+* Signal path from the input port to the pad, bias nodes as ports.
+.subckt signal_path rfin pad vb_driver vb_output vb_cascode vcc vss
 
 * SIGNAL PATH
-xin rfin b1 vss input_match
-xdrv b1 dout vb_driver vcc vss driver_stage
-xout dout coll pad vb_output vb_cascode vcc vss output_stage
+xin rfin b1 gnd_in input_match
+xdrv b1 dout vb_driver vcc gnd_drv driver_stage
+xout dout coll pad vb_output vb_cascode vcc gnd_out emit byp dec output_stage
 XLout coll vcc inductor_q12 l={l_out}
 
-* BIAS
-xbias iref vb_driver vb_output vb_cascode vcc vss bias_mirror
+* OUTPUT STAGE STRAPS
+* The bypass and the decoupling return to the CE emitter bar, so their loops
+* close inside the stage and not through the shared return.
+Lstrap_emit emit gnd_out {strap_scale*l_strap_emit}
+Lstrap_byp byp emit {strap_scale*l_strap_byp}
+Lstrap_dec dec emit {strap_scale*l_strap_dec}
+
+* STAGE RETURNS
+Lret_in gnd_in vss {strap_scale*l_ret_in}
+Lret_drv gnd_drv vss {strap_scale*l_ret_drv}
+Lret_out gnd_out vss {strap_scale*l_ret_out}
 
 * PAD PROTECTION
-xesd pad tank vcc vss pad_protection
-XLn tank vss inductor_q12 l={l_n}         ; tunes D_P, D_N, C_C and the pad
+xnet pad vcc vss pad_network
 
-* PAD AND WIRE ESTIMATES
-Cpad pad vss 30f                           ; bond pad
-Cw_b1 b1 vss 5f
-Cw_dout dout vss 10f
-Cw_coll coll vss 15f
-Cw_tank tank vss 3f
-Cw_vbd vb_driver vss 5f
-Cw_vbo vb_output vss 10f
-Cw_vbc vb_cascode vss 10f
+* WIRE ESTIMATES
+Cw_b1 b1 gnd_in 5f
+Cw_dout dout gnd_drv 10f
+Cw_coll coll gnd_out 15f
+.ends signal_path
+
+.subckt pa_driver rfin pad iref vcc vss
+xpath rfin pad vb_driver vb_output vb_cascode vcc vss signal_path
+
+* BIAS
+xbias iref vb_driver vb_output vb_cascode vcc gnd_bias bias_mirror
+Lret_bias gnd_bias vss {strap_scale*l_ret_bias}
+
+* WIRE ESTIMATES
+Cw_vbd vb_driver gnd_bias 5f
+Cw_vbo vb_output gnd_bias 10f
+Cw_vbc vb_cascode gnd_bias 10f
 .ends pa_driver

@@ -1,5 +1,5 @@
 * Pad protection, modified LC tank
-.subckt pad_protection pad tank vcc vss
+.subckt pad_protection pad tank vcc vss dec
 
 * D_P, P+ DRAIN IN N-WELL
 * The kit card's own junction and bulk resistances set the forward drop and the
@@ -49,9 +49,13 @@ XRtop vcc pad vss rppd w=0.5u l=40u b=0
 XRbot pad vss vss rppd w=0.5u l=40u b=0
 
 * VCC DECOUPLING
-* Four 1 pF plates on short straps, since one large plate resonates below 60 GHz.
-XCdec1 vcc vss cap_cmim w=25.8u l=25.8u
-XCdec2 vcc vss cap_cmim w=25.8u l=25.8u
-XCdec3 vcc vss cap_cmim w=25.8u l=25.8u
-XCdec4 vcc vss cap_cmim w=25.8u l=25.8u
+* Eight 0.5 pF plates on wide feeds, since one large plate resonates below 60 GHz.
+XCdec1 vcc dec vss cap_rfcmim w=18.3u l=18.3u wfeed=17u
+XCdec2 vcc dec vss cap_rfcmim w=18.3u l=18.3u wfeed=17u
+XCdec3 vcc dec vss cap_rfcmim w=18.3u l=18.3u wfeed=17u
+XCdec4 vcc dec vss cap_rfcmim w=18.3u l=18.3u wfeed=17u
+XCdec5 vcc dec vss cap_rfcmim w=18.3u l=18.3u wfeed=17u
+XCdec6 vcc dec vss cap_rfcmim w=18.3u l=18.3u wfeed=17u
+XCdec7 vcc dec vss cap_rfcmim w=18.3u l=18.3u wfeed=17u
+XCdec8 vcc dec vss cap_rfcmim w=18.3u l=18.3u wfeed=17u
 .ends pad_protection
