@@ -20,14 +20,17 @@
 .func lplate(l, w) {(0.353158*l/1u + 0.485684*l/w)*1e-12}
 .func lfeed(w, wfeed) {(6.03468 + 0.0814268*w/1u - 0.821243*ln(wfeed/1u)/ln(1.55))*1e-12}
 
-* strap_scale doubles every strap and return in the stability variant of the
-* sparam testbench.
+* Lengths and widths come from a compact floor plan of the drawn core. The
+* cascode array is two rows of ten CE/CB pairs (about 70 um by 30 um) beside the
+* output pad, the bypass and decoupling plates sit on the inner edge of the pad's
+* ground, and L_N lands on the tank plate's edge. strap_scale doubles every strap
+* and return in the sparam_straps testbench.
 .param strap_scale = 1
-.param l_strap_emit = {lbar(12u, 40u)}  ; CE emitter bar to the stage ground
-.param l_strap_byp = {lbar(15u, 12u)}   ; cascode-base bypass to the CE emitter bar
-.param l_strap_dec = {lbar(20u, 12u)}   ; output decoupling to the CE emitter bar
-.param l_strap_esd_dec = {lbar(20u, 12u)} ; pad decoupling to the pad ground
-.param l_strap_tank = {lbar(25u, 10u)}  ; tank terminal to L_N
+.param l_strap_emit = {lbar(12u, 40u)}    ; 12 um by 40 um, CE emitter bar to the stage ground plane
+.param l_strap_byp = {lbar(15u, 30u)}     ; 15 um by 30 um, cascode-base bypass to the pad ground
+.param l_strap_dec = {lbar(10u, 30u)}     ; 10 um by 30 um, output decoupling to the pad ground
+.param l_strap_esd_dec = {lbar(10u, 30u)} ; 10 um by 30 um, pad decoupling to the pad ground
+.param l_strap_tank = {lbar(10u, 40u)}    ; 10 um by 40 um, tank terminal to L_N
 .param l_cn = {(lplate(45u, 45u) + lfeed(45u, 40u))/2} ; two 45 um C_N plates on 40 um feeds
 
 * Each stage reaches the pad ground through its own ground plane.
@@ -57,11 +60,14 @@ xout dout coll pad vb_output vb_cascode vcc gnd_out emit byp dec output_stage
 XLout coll vcc inductor_q12 l={l_out}
 
 * OUTPUT STAGE STRAPS
-* The bypass and the decoupling return to the CE emitter bar, so their loops
-* close inside the stage and not through the shared return.
+* The cascode-base bypass and L_out's decoupling return to the pad ground, where
+* the load returns, and never to the CE emitter bar. Tied to the emitter bar,
+* they pass only part of the collector current through the output return,
+* shifted in phase, and the CE's input resistance turns negative near 60 GHz
+* (K of 0.17 at tt).
 Lstrap_emit emit gnd_out {strap_scale*l_strap_emit}
-Lstrap_byp byp emit {strap_scale*l_strap_byp}
-Lstrap_dec dec emit {strap_scale*l_strap_dec}
+Lstrap_byp byp vss {strap_scale*l_strap_byp}
+Lstrap_dec dec vss {strap_scale*l_strap_dec}
 
 * STAGE RETURNS
 Lret_in gnd_in vss {strap_scale*l_ret_in}

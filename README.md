@@ -93,19 +93,25 @@ make test       # tests of the measurement code
 |---|---|---|---|
 | input match | `spice/input_match.sp` | `rfin base vss` | shunt L, series cap_cmim |
 | driver | `spice/driver_stage.sp` | `base out vb vcc vss` | 4 unit npn13G2 at 1.5 mA, emitter L, collector L and rppd drop, interstage cap |
-| output stage | `spice/output_stage.sp` | `in coll pad vb vbc vcc vss` | 20 CE and 20 CB units, CB base bypass, 3 pF series cap, VCC decoupling |
+| output stage | `spice/output_stage.sp` | `in coll pad vb vbc vcc vss emit byp dec` | 20 CE and 20 CB units, CB base bypass, 3 pF series cap, VCC decoupling |
 | bias mirror | `spice/bias_mirror.sp` | `iref vb_driver vb_output vb_cascode vcc vss` | lv PMOS pre-mirror, two reference units, lv NMOS beta helper, scaled rppd feeds, Vbe-multiplier CB stack |
-| pad protection | `spice/pad_protection.sp` | `pad tank vcc vss` | D_P and D_N as hv MOS drains, C_N, C_C, rppd pad divider, VCC decoupling |
+| pad protection | `spice/pad_protection.sp` | `pad tank vcc vss dec` | D_P and D_N as hv MOS drains, C_N, C_C, rppd pad divider, VCC decoupling |
 
 `spice/pa_driver.sp` joins the blocks with L_out, L_N, the pad estimate and
-the wire estimates. Every inductor is `spice/inductor_q12.sp`, a lumped model
-with a Q of 12 at 60 GHz and a skin-effect ladder over its DC resistance.
+the wire estimates, and through the estimated straps and stage ground returns.
+The output stage's cascode-base bypass and VCC decoupling return to the pad
+ground, where the load returns, while its CE emitters reach the pad ground
+through the stage's own return. Every inductor is `spice/inductor_q12.sp`, a
+lumped model with a Q of 12 at 60 GHz and a skin-effect ladder over its DC
+resistance.
 
 ## Testbenches
 
 | testbench | analysis | figures |
 |---|---|---|
 | `benches/sparam.sp` | S-parameters 1 to 120 GHz, whole driver | `s21_db s11_db s22_db s22_band_max_db k_min delta_max` |
+| `benches/sparam_straps.sp` | the same with every strap and stage return doubled | as `sparam`, and the inductances in effect |
+| `benches/supply_step.sp` | 0.2 V VCC step with doubled straps and returns, fast_cold | `ring_ratio`, ringing at the load after the step |
 | `benches/network.sp` | S-parameters of the pad network with L_N and the pad | `loss_db network_s11_db pad_bias_v` |
 | `benches/compression.sp` | 60 GHz transients, -30 and -25 to -10 dBm | `op1db_dbm`, peak and least Vce |
 | `benches/hbm.sp` | 2 kV HBM discharge, PD and NS | `pd_peak_v ns_peak_v`, knee, on-resistance |
