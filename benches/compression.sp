@@ -47,13 +47,16 @@ end
 let vce_cb = v(xdut.xpath.coll) - v(xdut.xpath.xout.mid)
 let vce_ce = v(xdut.xpath.xout.mid) - v(xdut.xpath.emit)
 let vce_drv = v(xdut.xpath.xdrv.c) - v(xdut.xpath.xdrv.e)
+let vcb_cb = v(xdut.xpath.coll) - v(xdut.xpath.xout.cbb)
 meas tran cbpk max vce_cb from=0.9n to=1.2n
 meas tran cemin min vce_ce from=0.9n to=1.2n
 meas tran cepk max vce_ce from=0.9n to=1.2n
 meas tran drvpk max vce_drv from=0.9n to=1.2n
+meas tran cbvcb min vcb_cb from=0.9n to=1.2n
 echo "cb_vce_peak_v = $&cbpk"
 echo "ce_vce_min_v = $&cemin"
 echo "ce_vce_peak_v = $&cepk"
 echo "drv_vce_peak_v = $&drvpk"
+echo "cb_vcb_min_v = $&cbvcb"
 .endc
 .end

@@ -54,6 +54,11 @@ let head = v(vcc) - v(xdut.xbias.nref)
 meas tran hr avg head from=500n to=600n
 echo "ref_headroom_v = $&hr"
 
+* CASCODE FEED HEADROOM
+let feed = v(vcc) - v(xdut.vb_cascode)
+meas tran fhr avg feed from=500n to=600n
+echo "cascode_feed_headroom_v = $&fhr"
+
 * BRANCH CURRENTS
 let itot = -i(vsup)*1000
 meas tran idd avg itot from=500n to=600n

@@ -184,3 +184,75 @@ Found in the first cut
      - medium
      - two reference units in parallel, with 20 pF at the reference node
      - row ``dc_power_mismatch``
+
+Review of the first cut
+-----------------------
+
+A review of the first cut's netlists and runs found that several of its
+60 GHz figures rested on parts of the simulation that no chip has. Figures
+below are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - CR1
+     - ``cap_cmim`` is an ideal capacitor. The kit's ``cap_rfcmim`` gives a
+       45 um plate 24 to 33 pH of plate and feed inductance, and with it in
+       every RF-path cap S21 at slow_hot fell to 7.6 to 9.0 dB and K reached
+       -2.7
+     - high
+     - every RF-path cap that the specification does not name is a
+       ``cap_rfcmim`` of small plates on wide feeds; C_N is twelve small
+       ``cap_cmim`` plates whose plate and feed inductance (the kit's
+       formulas, ``l_cn``) sits in the tank branch; every match retuned
+     - rows ``gain``, ``gain_typical``, ``gain_mismatch``, ``stability_k``,
+       ``stability_delta`` at every corner
+   * - CR2
+     - the ground was ideal. 10 pH between the output stage and the ports'
+       ground took K below 1 at tt and fast_cold, and 10 pH in the driver's
+       return gave K of -6.6 at fast_cold
+     - high
+     - each stage reaches the pad ground through its return inductance, and
+       the straps of the drawn core are ports joined through ``.param``
+       inductances from a bar formula. L_out's decoupling returns to the CE
+       emitter bar through 5.9 ohm of rppd, and the cascode-base bypass to
+       the pad ground (``doc/notes/strap-inductance.md``)
+     - rows ``stability_k_straps``, ``stability_delta_straps`` and
+       ``straps_return_floor`` (every strap and return doubled, at least
+       10 pH a stage) at every corner, and ``supply_step_ringing`` at
+       fast_cold
+   * - CR3
+     - 2.25 Vbe of cascode-base stack is about 2.05 V at -20 C, above a 1.9 V
+       supply, so its feed was in triode and the CB's collector-base junction
+       went 0.4 to 0.8 V forward under drive
+     - high
+     - a Vbe multiplier of 13/7 (about 1.86 Vbe)
+     - rows ``cascode_feed_headroom`` (at least 0.2 V) and
+       ``cb_reverse_bias`` (least collector-base voltage at the strongest
+       drive, at least 0 V) at every corner
+   * - CR4
+     - the thin-oxide beta helper saw 1.9 to 2.1 V from drain to bulk against
+       the kit's 1.6 V, and the kit's SOA check was off
+     - high
+     - a 1.2 kohm rppd drain resistor holds the helper's drain below 1.5 V,
+       with the bleed at 0.5 mA; every testbench was run once with the kit's
+       SOA check on (``doc/notes/soa-check.md``)
+     - rows ``reference_headroom`` and ``bias_loop`` at every corner
+   * - CR5
+     - every sparam run and most power runs printed "The temperature
+       limiting function received NaN", and bias_loop runs printed rppd
+       vmax warnings; the strap note quoted a case that the circuit did not
+       give
+     - medium
+     - the NaN and vmax come from the plain Newton start of the first
+       operating point, which ngspice abandons for gmin stepping; the
+       testbenches now start with gmin stepping (``noopiter``) and the
+       figures did not move. The strap note was rewritten
+     - ``doc/notes/operating-point-nan.md``,
+       ``doc/notes/strap-inductance.md``

@@ -46,8 +46,12 @@ XCref3 nref vss cap_cmim w=58u l=58u
 XCref4 nref vss cap_cmim w=58u l=58u
 
 * BETA HELPER
-XMh vcc nref vh vss sg13_lv_nmos w=80u l=0.5u ng=8  ; 0.47 V of Vgs at slow_cold with body effect
-XRbleed vh vss vss rppd w=0.5u l=18u b=0            ; 9.5 kohm, 0.1 mA keeps the helper pole high
+* The thin-oxide helper must keep its drain below 1.6 V to its grounded bulk at
+* 2.1 V. Most of the drop on XRd is the bleed, a ratio of two rppd, so it holds
+* over the resistor corners and leaves at least 0.18 V of Vds at slow_hot.
+XRd vcc helper_drain vss rppd w=2u l=9u b=0            ; 1.2 kohm, drain 1.47 to 1.49 V at 2.1 V
+XMh helper_drain nref vh vss sg13_lv_nmos w=320u l=0.5u ng=32  ; wide, so nref stays low at 0.55 mA
+XRbleed vh vss vss rppd w=2u l=14u b=0                 ; 1.85 kohm, 0.5 mA, sets the drain drop
 XRiso1 vh biso vss rppd w=0.5u l=3.6u b=0           ; R_iso/2 for two reference units
 XRiso2 vh biso vss rppd w=0.5u l=3.6u b=0
 
@@ -89,15 +93,18 @@ XMcb4 vb_cascode iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
 XMcb5 vb_cascode iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
 
 * CB STACK
-* A diode under a Vbe multiplier of 1.25 gives 2.25 Vbe, so the output CE keeps
-* about one Vbe of Vce and no unit of the stack sees more than 1.1 V.
-XQmul vb_cascode bmul mid vss npn13G2 Nx=1 le=0.9u we=0.07u
-XRmul1 vb_cascode bmul vss rppd w=0.5u l=8.6u b=0  ; 4.6 kohm unit
-XRmul2 bmul mul2 vss rppd w=0.5u l=8.6u b=0        ; four units, 18.4 kohm
-XRmul3 mul2 mul3 vss rppd w=0.5u l=8.6u b=0
-XRmul4 mul3 mul4 vss rppd w=0.5u l=8.6u b=0
-XRmul5 mul4 mid vss rppd w=0.5u l=8.6u b=0
-XQdio mid mid vss vss npn13G2 Nx=1 le=0.9u we=0.07u
+* A Vbe multiplier of 7/4 leaves about 0.3 V across the feed at slow_cold and
+* keeps the CB's collector-base junction reverse biased at full drive. The
+* diode in its collector takes one Vbe, so neither unit sees more than 0.9 V.
+XQdio vb_cascode vb_cascode cmul vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQmul cmul bmul vss vss npn13G2 Nx=1 le=0.9u we=0.07u
+XRmul1 vb_cascode mul1 vss rppd w=0.5u l=8.6u b=0  ; 4.6 kohm unit, three above the base
+XRmul2 mul1 mul2 vss rppd w=0.5u l=8.6u b=0
+XRmul3 mul2 bmul vss rppd w=0.5u l=8.6u b=0
+XRmul4 bmul mul4 vss rppd w=0.5u l=8.6u b=0        ; four below
+XRmul5 mul4 mul5 vss rppd w=0.5u l=8.6u b=0
+XRmul6 mul5 mul6 vss rppd w=0.5u l=8.6u b=0
+XRmul7 mul6 vss vss rppd w=0.5u l=8.6u b=0
 .ends bias_feed
 
 * Reference units, the other half of the helper loop. The bias_loop bench opens

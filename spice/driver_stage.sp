@@ -7,7 +7,7 @@ XQ1 c base e vss npn13G2 Nx=1 le=0.9u we=0.07u  ; 1.5 mA a unit, the reference d
 XQ2 c base e vss npn13G2 Nx=1 le=0.9u we=0.07u
 XQ3 c base e vss npn13G2 Nx=1 le=0.9u we=0.07u
 XQ4 c base e vss npn13G2 Nx=1 le=0.9u we=0.07u
-XLe e vss inductor_q12 l=15.5p                  ; real part of the input, about fT x Le
+XLe e vss inductor_q12 l=21p                    ; real part of the input, about fT x Le
 
 * BASE BALLAST
 XRb1 vb base vss rppd w=0.5u l=3.6u b=0          ; 2 kohm a unit as at the reference, 500 ohm in all
@@ -16,13 +16,13 @@ XRb3 vb base vss rppd w=0.5u l=3.6u b=0
 XRb4 vb base vss rppd w=0.5u l=3.6u b=0
 
 * COLLECTOR FEED
-XLc c feed inductor_q12 l=77.4p                 ; resonates the collector and interstage
+XLc c feed inductor_q12 l=50.5p                 ; resonates the collector and interstage
 XRdrop vcc feed vss rppd w=4u l=2.2u b=0        ; 160 ohm, keeps Vce at 1.3 V or less at 2.1 V
-XCd1 feed vss vss cap_rfcmim w=18.3u l=18.3u wfeed=17u  ; 2 pF in four small plates
+XCd1 feed vss vss cap_rfcmim w=18.3u l=18.3u wfeed=17u  ; 2 pF in four plates, each self-resonant near 66 GHz
 XCd2 feed vss vss cap_rfcmim w=18.3u l=18.3u wfeed=17u
 XCd3 feed vss vss cap_rfcmim w=18.3u l=18.3u wfeed=17u
 XCd4 feed vss vss cap_rfcmim w=18.3u l=18.3u wfeed=17u
 
 * INTERSTAGE
-XCis c out vss cap_rfcmim w=9.2u l=9.2u wfeed=8u  ; 127 fF series arm into the output stage base
+XCis c out vss cap_rfcmim w=8.8u l=8.8u wfeed=7.6u  ; 118 fF series arm into the output stage base
 .ends driver_stage

@@ -72,14 +72,14 @@ XQcb20 coll cbb mid vss npn13G2 Nx=1 le=0.9u we=0.07u
 * Eight small plates in place of two large ones, so that the bypass stays
 * capacitive at 60 GHz with its plate and feed inductance.
 XRcbb vbc cbb vss rppd w=4u l=0.5u b=0  ; 50 ohm, isolates the bypass from the stack
-XCbyp1 cbb byp vss cap_rfcmim w=13u l=13u wfeed=11.8u  ; 2 pF in eight
-XCbyp2 cbb byp vss cap_rfcmim w=13u l=13u wfeed=11.8u
-XCbyp3 cbb byp vss cap_rfcmim w=13u l=13u wfeed=11.8u
-XCbyp4 cbb byp vss cap_rfcmim w=13u l=13u wfeed=11.8u
-XCbyp5 cbb byp vss cap_rfcmim w=13u l=13u wfeed=11.8u
-XCbyp6 cbb byp vss cap_rfcmim w=13u l=13u wfeed=11.8u
-XCbyp7 cbb byp vss cap_rfcmim w=13u l=13u wfeed=11.8u
-XCbyp8 cbb byp vss cap_rfcmim w=13u l=13u wfeed=11.8u
+XCbyp1 cbb byp vss cap_rfcmim w=16.3u l=16.3u wfeed=15.1u  ; 3.2 pF in eight, -0.4 ohm at 60 GHz
+XCbyp2 cbb byp vss cap_rfcmim w=16.3u l=16.3u wfeed=15.1u
+XCbyp3 cbb byp vss cap_rfcmim w=16.3u l=16.3u wfeed=15.1u
+XCbyp4 cbb byp vss cap_rfcmim w=16.3u l=16.3u wfeed=15.1u
+XCbyp5 cbb byp vss cap_rfcmim w=16.3u l=16.3u wfeed=15.1u
+XCbyp6 cbb byp vss cap_rfcmim w=16.3u l=16.3u wfeed=15.1u
+XCbyp7 cbb byp vss cap_rfcmim w=16.3u l=16.3u wfeed=15.1u
+XCbyp8 cbb byp vss cap_rfcmim w=16.3u l=16.3u wfeed=15.1u
 
 * OUTPUT
 XCs1 coll pad vss cap_rfcmim w=18.3u l=18.3u wfeed=17u  ; 3 pF series in six, DC block to the pad
@@ -90,12 +90,16 @@ XCs5 coll pad vss cap_rfcmim w=18.3u l=18.3u wfeed=17u
 XCs6 coll pad vss cap_rfcmim w=18.3u l=18.3u wfeed=17u
 
 * VCC DECOUPLING
-XCdec1 vcc dec vss cap_rfcmim w=18.3u l=18.3u wfeed=17u  ; 4 pF in eight at L_out supply end
-XCdec2 vcc dec vss cap_rfcmim w=18.3u l=18.3u wfeed=17u
-XCdec3 vcc dec vss cap_rfcmim w=18.3u l=18.3u wfeed=17u
-XCdec4 vcc dec vss cap_rfcmim w=18.3u l=18.3u wfeed=17u
-XCdec5 vcc dec vss cap_rfcmim w=18.3u l=18.3u wfeed=17u
-XCdec6 vcc dec vss cap_rfcmim w=18.3u l=18.3u wfeed=17u
-XCdec7 vcc dec vss cap_rfcmim w=18.3u l=18.3u wfeed=17u
-XCdec8 vcc dec vss cap_rfcmim w=18.3u l=18.3u wfeed=17u
+* The plates sit at their own series resonance at 60 GHz, and the rppd in
+* their return damps the parallel resonance near 40 GHz between this bank and
+* the pad decoupling, which took K below 1 at every corner.
+XCdec1 vcc dec_damp vss cap_rfcmim w=21.2u l=21.2u wfeed=20u  ; 5.4 pF in eight at L_out supply end
+XCdec2 vcc dec_damp vss cap_rfcmim w=21.2u l=21.2u wfeed=20u
+XCdec3 vcc dec_damp vss cap_rfcmim w=21.2u l=21.2u wfeed=20u
+XCdec4 vcc dec_damp vss cap_rfcmim w=21.2u l=21.2u wfeed=20u
+XCdec5 vcc dec_damp vss cap_rfcmim w=21.2u l=21.2u wfeed=20u
+XCdec6 vcc dec_damp vss cap_rfcmim w=21.2u l=21.2u wfeed=20u
+XCdec7 vcc dec_damp vss cap_rfcmim w=21.2u l=21.2u wfeed=20u
+XCdec8 vcc dec_damp vss cap_rfcmim w=21.2u l=21.2u wfeed=20u
+XRdamp dec_damp dec vss rppd w=34u l=0.5u b=0  ; 5.9 ohm
 .ends output_stage

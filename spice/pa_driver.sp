@@ -5,8 +5,8 @@
 .include bias_mirror.sp
 .include pad_protection.sp
 
-.param l_n = 15p    ; L_N, shared with the network, hbm and bias_loop benches
-.param l_out = 106p ; with XCs, resonates the cascode output at 60 GHz
+.param l_n = 13p    ; L_N, with the tank strap and C_N's plates, for the least network loss at tt
+.param l_out = 111p ; with XCs, resonates the cascode output at 60 GHz
 
 * STRAP AND RETURN INDUCTANCE
 * Grover's partial self-inductance of a straight bar of length len and width
@@ -16,22 +16,24 @@
 
 * Plate and feed inductance of a MIM plate of side l, w with a feed of width
 * wfeed, in the kit's formulas for cap_rfcmim (capacitors_mod.lib), for the
-* cap_cmim devices that the specification names.
+* cap_cmim devices that the specification names. The kit's model puts one feed
+* on each plate, so a plate carries lplate + 2*lfeed, and wfeed is at most
+* 30 um and at most w - 1.2 um.
 .func lplate(l, w) {(0.353158*l/1u + 0.485684*l/w)*1e-12}
 .func lfeed(w, wfeed) {(6.03468 + 0.0814268*w/1u - 0.821243*ln(wfeed/1u)/ln(1.55))*1e-12}
 
 * Lengths and widths come from a compact floor plan of the drawn core. The
 * cascode array is two rows of ten CE/CB pairs (about 70 um by 30 um) beside the
-* output pad, the bypass and decoupling plates sit on the inner edge of the pad's
-* ground, and L_N lands on the tank plate's edge. strap_scale doubles every strap
-* and return in the sparam_straps testbench.
+* output pad, the bypass plates sit on the inner edge of the pad's ground, the
+* pad decoupling at D_P's well tie, and L_N lands on the tank plate's edge.
+* strap_scale doubles every strap and return in the sparam_straps testbench.
 .param strap_scale = 1
 .param l_strap_emit = {lbar(12u, 40u)}    ; 12 um by 40 um, CE emitter bar to the stage ground plane
 .param l_strap_byp = {lbar(15u, 30u)}     ; 15 um by 30 um, cascode-base bypass to the pad ground
-.param l_strap_dec = {lbar(10u, 30u)}     ; 10 um by 30 um, output decoupling to the pad ground
-.param l_strap_esd_dec = {lbar(10u, 30u)} ; 10 um by 30 um, pad decoupling to the pad ground
+.param l_strap_dec = {lbar(10u, 30u)}     ; 10 um by 30 um, output decoupling to the CE emitter bar
+.param l_strap_esd_dec = {lbar(20u, 12u)} ; 20 um by 12 um, pad decoupling to the pad ground
 .param l_strap_tank = {lbar(10u, 40u)}    ; 10 um by 40 um, tank terminal to L_N
-.param l_cn = {(lplate(45u, 45u) + lfeed(45u, 40u))/2} ; two 45 um C_N plates on 40 um feeds
+.param l_cn = {(lplate(18.3u, 18.3u) + 2*lfeed(18.3u, 17.1u))/12} ; twelve 18.3 um C_N plates on 17.1 um feeds
 
 * Each stage reaches the pad ground through its own ground plane.
 .param l_ret_in = 5p
@@ -60,14 +62,13 @@ xout dout coll pad vb_output vb_cascode vcc gnd_out emit byp dec output_stage
 XLout coll vcc inductor_q12 l={l_out}
 
 * OUTPUT STAGE STRAPS
-* The cascode-base bypass and L_out's decoupling return to the pad ground, where
-* the load returns, and never to the CE emitter bar. Tied to the emitter bar,
-* they pass only part of the collector current through the output return,
-* shifted in phase, and the CE's input resistance turns negative near 60 GHz
-* (K of 0.17 at tt).
+* L_out's decoupling closes its loop on the CE emitter bar, so that the
+* collector current does not degenerate the CE. The cascode-base bypass returns
+* to the pad ground: on the emitter bar it took K to 0.62 at fast_cold with
+* every strap doubled.
 Lstrap_emit emit gnd_out {strap_scale*l_strap_emit}
 Lstrap_byp byp vss {strap_scale*l_strap_byp}
-Lstrap_dec dec vss {strap_scale*l_strap_dec}
+Lstrap_dec dec emit {strap_scale*l_strap_dec}
 
 * STAGE RETURNS
 Lret_in gnd_in vss {strap_scale*l_ret_in}

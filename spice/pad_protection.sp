@@ -40,8 +40,20 @@ XDn15 pad vss vss vss sg13_hv_nmos w=44u l=0.45u ng=10
 XDn16 pad vss vss vss sg13_hv_nmos w=44u l=0.45u ng=10
 
 * TANK CAPACITORS
-XCn1 pad tank cap_cmim w=45u l=45u  ; C_N in two 3 pF halves, halving the plate resistance
-XCn2 pad tank cap_cmim w=45u l=45u
+* C_N in twelve small plates, because the tank strap alone nearly resonates
+* the pad at 60 GHz and leaves no room for the inductance of large plates.
+XCn1 pad tank cap_cmim w=18.3u l=18.3u  ; 6 pF, 0.95 pH of plate and feed in all
+XCn2 pad tank cap_cmim w=18.3u l=18.3u
+XCn3 pad tank cap_cmim w=18.3u l=18.3u
+XCn4 pad tank cap_cmim w=18.3u l=18.3u
+XCn5 pad tank cap_cmim w=18.3u l=18.3u
+XCn6 pad tank cap_cmim w=18.3u l=18.3u
+XCn7 pad tank cap_cmim w=18.3u l=18.3u
+XCn8 pad tank cap_cmim w=18.3u l=18.3u
+XCn9 pad tank cap_cmim w=18.3u l=18.3u
+XCn10 pad tank cap_cmim w=18.3u l=18.3u
+XCn11 pad tank cap_cmim w=18.3u l=18.3u
+XCn12 pad tank cap_cmim w=18.3u l=18.3u
 XCc pad vss cap_cmim w=2.6u l=2.6u  ; 10 fF, kept small for the drawn L_N trim
 
 * PAD BIAS
@@ -49,13 +61,11 @@ XRtop vcc pad vss rppd w=0.5u l=40u b=0
 XRbot pad vss vss rppd w=0.5u l=40u b=0
 
 * VCC DECOUPLING
-* Eight 0.5 pF plates on wide feeds, since one large plate resonates below 60 GHz.
-XCdec1 vcc dec vss cap_rfcmim w=18.3u l=18.3u wfeed=17u
-XCdec2 vcc dec vss cap_rfcmim w=18.3u l=18.3u wfeed=17u
-XCdec3 vcc dec vss cap_rfcmim w=18.3u l=18.3u wfeed=17u
-XCdec4 vcc dec vss cap_rfcmim w=18.3u l=18.3u wfeed=17u
-XCdec5 vcc dec vss cap_rfcmim w=18.3u l=18.3u wfeed=17u
-XCdec6 vcc dec vss cap_rfcmim w=18.3u l=18.3u wfeed=17u
-XCdec7 vcc dec vss cap_rfcmim w=18.3u l=18.3u wfeed=17u
-XCdec8 vcc dec vss cap_rfcmim w=18.3u l=18.3u wfeed=17u
+* Four small plates whose 0.5 pF series-resonates with the pad ground strap
+* near 75 GHz. A larger bank leaves D_P's return inductive at 60 GHz and
+* adds about 1.7 dB to the network loss.
+XCdec1 vcc dec vss cap_rfcmim w=9.1u l=9.1u wfeed=7.9u
+XCdec2 vcc dec vss cap_rfcmim w=9.1u l=9.1u wfeed=7.9u
+XCdec3 vcc dec vss cap_rfcmim w=9.1u l=9.1u wfeed=7.9u
+XCdec4 vcc dec vss cap_rfcmim w=9.1u l=9.1u wfeed=7.9u
 .ends pad_protection

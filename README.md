@@ -91,7 +91,7 @@ make test       # tests of the measurement code
 
 | block | file | ports | contents |
 |---|---|---|---|
-| input match | `spice/input_match.sp` | `rfin base vss` | shunt L, series cap_cmim |
+| input match | `spice/input_match.sp` | `rfin base vss` | shunt L, series cap_rfcmim |
 | driver | `spice/driver_stage.sp` | `base out vb vcc vss` | 4 unit npn13G2 at 1.5 mA, emitter L, collector L and rppd drop, interstage cap |
 | output stage | `spice/output_stage.sp` | `in coll pad vb vbc vcc vss emit byp dec` | 20 CE and 20 CB units, CB base bypass, 3 pF series cap, VCC decoupling |
 | bias mirror | `spice/bias_mirror.sp` | `iref vb_driver vb_output vb_cascode vcc vss` | lv PMOS pre-mirror, two reference units, lv NMOS beta helper, scaled rppd feeds, Vbe-multiplier CB stack |

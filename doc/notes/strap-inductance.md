@@ -1,20 +1,48 @@
-# Strap inductance at the cascode bypass and at the tank
+# Strap and return inductance in the output stage
 
-The drawn core will be extracted for capacitance only, so straps lose their
-inductance in every extracted run. We put an inductor in series with the
-cascode-base bypass and at the `tank` node of the whole driver (sparam
-testbench, stand-in bias, schematic) to see what the straps do.
+The drawn core will be extracted for capacitance only, so every strap loses
+its inductance in an extracted run. The top netlist therefore carries each
+stage's ground return and each strap of the output stage and the pad
+protection as an inductance, estimated from a length and width with a bar
+formula, and `strap_scale` doubles all of them in the `sparam_straps`
+testbench.
 
-| strap | corner | K min | S22 at 60 GHz |
-|---|---|---|---|
-| none | tt | 17.2 | -19.1 dB |
-| 10 pH at the bypass | tt | 10.5 | -15.9 dB |
-| 20 pH at the bypass | tt | -3.3 (at 112 GHz) | -9.5 dB |
-| 20 pH at the bypass | fast_cold | -4.4 (at 120 GHz) | -10.1 dB |
-| 5 pH at `tank` | tt | 14.1 | -6.0 dB |
+## What breaks K
 
-The bypass strap turns the common-base input negative near 120 GHz, and 5 pH
-at `tank` detunes the output match past the S22 limit. The layout must bring
-the bypass, decoupling, emitter-ground and tank terminals out as ports, and the
-top netlist must join them through inductances estimated from the drawn strap
-lengths, kept in every extracted run.
+With the RF capacitor models in place and the cascode-base bypass and the VCC
+decoupling both returned to the CE emitter bar, K fell to 0.17 at tt (sparam
+testbench, schematic, before the match was retuned). Each strap alone, with
+the others set to about zero, showed where: the CE emitter strap (1.7 pH)
+alone gave K of 0.03 at 56.5 GHz and the output stage's 5 pH return alone
+gave -0.78 at 47 GHz, while every other strap or return alone left K at 14 or
+more. The load returns to the pad ground, so only part of the collector
+current flows back through the output return, shifted in phase, and the CE's
+input resistance turns negative. 0.5 to 4 ohm in series with the bypass did
+not help (K 0.15 to 0.17).
+
+## What we built
+
+The decoupling at L_out's supply end still returns to the CE emitter bar, so
+that L_out's current closes its loop inside the stage, and a 5.9 ohm rppd in
+series with that bank damps the resonance near 40 GHz between it and the pad
+decoupling. The cascode-base bypass returns to the pad ground. We ran the
+retuned driver both ways (sparam and sparam_straps testbenches, schematic):
+
+| bypass returns to | corner | S21, straps x1 | K min, x1 | K min, x2 |
+|---|---|---|---|---|
+| CE emitter bar | tt | 15.7 dB | 3.20 | 0.97 |
+| CE emitter bar | fast_cold | 17.9 dB | 2.29 | 0.62 |
+| pad ground | tt | 15.4 dB | 6.17 | 3.20 |
+| pad ground | fast_cold | 18.2 dB | 3.71 | 2.17 |
+
+With the decoupling returned to the pad ground as well, K was about 3 or more
+with the straps doubled, but the whole collector current then degenerates the
+CE, and S21 fell by 1.3 to 3.1 dB at the five corners (a run before the match
+was retuned).
+
+## Earlier figures
+
+An earlier version of this note quoted K of 17.2 and S22 of -19.1 dB with no
+strap, from a first-cut variant with a stand-in bias and pad network. The
+first cut itself gave 49.1 and -5.3 dB in that case, so those figures are
+withdrawn.

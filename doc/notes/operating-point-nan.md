@@ -1,0 +1,17 @@
+# NaN and vmax warnings at the operating point
+
+## What the logs showed
+
+Every sparam run, the power runs at most corners and some bias_loop and compression runs printed "The temperature limiting function received NaN" once, and the bias_loop runs printed "V(i1,c) voltage is greater than specified by vmax" for every rppd instance. Each message stood right after "Using SPARSE 1.3" of the first operating point and before "Starting dynamic gmin stepping", never during the sweeps or the transient steps.
+
+## Cause
+
+ngspice prints the first message from its thermal-node limiter when a device hands it a NaN temperature step, and then zeroes that step. The kit's rppd model (r3_cmc) sets `vmax` to 9.9e9 V, so its warning fires only when an iteration puts a node near 1e10 V. Both come from the plain Newton iteration that ngspice tries first, starting every npn13G2 junction at its critical voltage. That iteration diverges, which ngspice detects, and it then falls back to dynamic gmin stepping, which converges. No reported figure came from the diverged iteration.
+
+## Fix
+
+Every testbench with an operating point now has `.options noopiter`, which skips the plain Newton start and goes straight to gmin stepping. The warnings are gone from those runs, and the figures did not move: on the tt sparam run S21, S22 and K agreed within 1e-6 dB and 1e-5, and the tt power and bias_loop runs gave the same DC power (76.928 mW), headroom (0.714 V) and phase margin (77.63 deg) to the printed digits (`signoff sim signoff/pa_driver.toml BENCH --corner tt --samples 0`, schematic).
+
+## Warnings that stand
+
+"redefinition of .subckt inductor_q12, ignored" and the same for `bias_feed` and `bias_reference` stay. The leaves include `inductor_q12.sp` so that each leaf reads on its own, and signoff puts the listed cells in front of the top netlist, which brings the two bias halves a second time. The copies are the same text, so the first one that ngspice keeps is the one that the testbench meant.
