@@ -28,9 +28,6 @@ xpath rfin pad vb_driver vb_output vb_cascode vcc 0 signal_path
 Cblk2 pad p2 100p
 Rload p2 0 50
 
-* Straight to gmin stepping: the plain Newton start from the kit's junction
-* guesses overflows the HBT self-heating (NaN) and gives the same point.
-.options noopiter
 .control
 set num_threads=1
 save nref coll vcc vprobe#branch

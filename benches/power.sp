@@ -18,9 +18,6 @@ xdut rfin pad iref vcc 0 pa_driver
 Cblk2 pad p2 100p
 Rload p2 0 50
 
-* Straight to gmin stepping: the plain Newton start from the kit's junction
-* guesses overflows the HBT self-heating (NaN) and gives the same point.
-.options noopiter
 .control
 set num_threads=1
 tran 50p 600n 0 50p

@@ -19,9 +19,6 @@ Cblk2 pad p2 100p
 Vp2 p2 0 dc 0 ac 0 portnum 2 z0 50
 .csparam Rbase=50
 
-* Straight to gmin stepping: the plain Newton start from the kit's junction
-* guesses overflows the HBT self-heating (NaN) and gives the same point.
-.options noopiter
 .control
 set num_threads=1
 sp lin 239 1e9 120e9

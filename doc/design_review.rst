@@ -251,8 +251,10 @@ below are from the schematic.
        give
      - medium
      - the NaN and vmax come from the plain Newton start of the first
-       operating point, which ngspice abandons for gmin stepping; the
-       testbenches now start with gmin stepping (``noopiter``) and the
-       figures did not move. The strap note was rewritten
+       operating point, which ngspice abandons for gmin stepping. Starting
+       with gmin stepping (``noopiter``) removed them and moved no figure,
+       but lost one mismatch sample's operating point, so the testbenches
+       keep the plain start and the note records why the figures stand. The
+       strap note was rewritten
      - ``doc/notes/operating-point-nan.md``,
        ``doc/notes/strap-inductance.md``

@@ -92,16 +92,17 @@ make test       # tests of the measurement code
 | block | file | ports | contents |
 |---|---|---|---|
 | input match | `spice/input_match.sp` | `rfin base vss` | shunt L, series cap_rfcmim |
-| driver | `spice/driver_stage.sp` | `base out vb vcc vss` | 4 unit npn13G2 at 1.5 mA, emitter L, collector L and rppd drop, interstage cap |
-| output stage | `spice/output_stage.sp` | `in coll pad vb vbc vcc vss emit byp dec` | 20 CE and 20 CB units, CB base bypass, 3 pF series cap, VCC decoupling |
-| bias mirror | `spice/bias_mirror.sp` | `iref vb_driver vb_output vb_cascode vcc vss` | lv PMOS pre-mirror, two reference units, lv NMOS beta helper, scaled rppd feeds, Vbe-multiplier CB stack |
-| pad protection | `spice/pad_protection.sp` | `pad tank vcc vss dec` | D_P and D_N as hv MOS drains, C_N, C_C, rppd pad divider, VCC decoupling |
+| driver | `spice/driver_stage.sp` | `base out vb vcc vss` | 4 unit npn13G2 at 1.5 mA, emitter L, collector L and rppd drop, cap_rfcmim decoupling and interstage cap |
+| output stage | `spice/output_stage.sp` | `in coll pad vb vbc vcc vss emit byp dec` | 20 CE and 20 CB units, CB base bypass, 3 pF series cap and damped VCC decoupling, all cap_rfcmim |
+| bias mirror | `spice/bias_mirror.sp` | `iref vb_driver vb_output vb_cascode vcc vss` | lv PMOS pre-mirror, two reference units, lv NMOS beta helper with rppd drain resistor, scaled rppd feeds, 1.75 Vbe CB stack |
+| pad protection | `spice/pad_protection.sp` | `pad tank vcc vss dec` | D_P and D_N as hv MOS drains, C_N in twelve cap_cmim plates, C_C, rppd pad divider, cap_rfcmim VCC decoupling |
 
 `spice/pa_driver.sp` joins the blocks with L_out, L_N, the pad estimate and
 the wire estimates, and through the estimated straps and stage ground returns.
-The output stage's cascode-base bypass and VCC decoupling return to the pad
-ground, where the load returns, while its CE emitters reach the pad ground
-through the stage's own return. Every inductor is `spice/inductor_q12.sp`, a
+The output stage's VCC decoupling returns to its CE emitter bar, the
+cascode-base bypass to the pad ground, and the CE emitters reach the pad
+ground through the stage's own return. C_N's plate and feed inductance, from
+the kit's formulas for the same plate, sits in the tank branch. Every inductor is `spice/inductor_q12.sp`, a
 lumped model with a Q of 12 at 60 GHz and a skin-effect ladder over its DC
 resistance.
 
@@ -113,9 +114,9 @@ resistance.
 | `benches/sparam_straps.sp` | the same with every strap and stage return doubled | as `sparam`, and the inductances in effect |
 | `benches/supply_step.sp` | 0.2 V VCC step with doubled straps and returns, fast_cold | `ring_ratio`, ringing at the load after the step |
 | `benches/network.sp` | S-parameters of the pad network with L_N and the pad | `loss_db network_s11_db pad_bias_v` |
-| `benches/compression.sp` | 60 GHz transients, -30 and -25 to -10 dBm | `op1db_dbm`, peak and least Vce |
+| `benches/compression.sp` | 60 GHz transients, -30 and -25 to -10 dBm | `op1db_dbm`, peak and least Vce, least CB collector-base voltage |
 | `benches/hbm.sp` | 2 kV HBM discharge, PD and NS | `pd_peak_v ns_peak_v`, knee, on-resistance |
-| `benches/power.sp` | power-up of VCC and iref | `dc_power_mw`, DC Vce of each HBT group, driver base current, reference headroom |
+| `benches/power.sp` | power-up of VCC and iref | `dc_power_mw`, DC Vce of each HBT group, driver base current, reference and cascode feed headroom |
 | `benches/bias_loop.sp` | Tian loop gain of the beta-helper loop | `phase_margin_deg loop_ugf_hz loop_dc_gain_db` |
 
 S-parameter, stability and compression figures are computed by `rf/` from the

@@ -8,9 +8,11 @@ Every sparam run, the power runs at most corners and some bias_loop and compress
 
 ngspice prints the first message from its thermal-node limiter when a device hands it a NaN temperature step, and then zeroes that step. The kit's rppd model (r3_cmc) sets `vmax` to 9.9e9 V, so its warning fires only when an iteration puts a node near 1e10 V. Both come from the plain Newton iteration that ngspice tries first, starting every npn13G2 junction at its critical voltage. That iteration diverges, which ngspice detects, and it then falls back to dynamic gmin stepping, which converges. No reported figure came from the diverged iteration.
 
-## Fix
+## Why the figures stand
 
-Every testbench with an operating point now has `.options noopiter`, which skips the plain Newton start and goes straight to gmin stepping. The warnings are gone from those runs, and the figures did not move: on the tt sparam run S21, S22 and K agreed within 1e-6 dB and 1e-5, and the tt power and bias_loop runs gave the same DC power (76.928 mW), headroom (0.714 V) and phase margin (77.63 deg) to the printed digits (`signoff sim signoff/pa_driver.toml BENCH --corner tt --samples 0`, schematic).
+We ran the testbenches with `.options noopiter`, which skips the plain Newton start and goes straight to gmin stepping. The warnings were gone from those runs, and the figures did not move: on the tt sparam run S21, S22 and K agreed within 1e-6 dB and 1e-5, and the tt power and bias_loop runs gave the same DC power (76.928 mW), headroom (0.714 V) and phase margin (77.63 deg) to the printed digits (`signoff sim signoff/pa_driver.toml BENCH --corner tt --samples 0`, schematic, before the match retune). So no figure rests on the diverged iteration.
+
+We did not keep `noopiter`. In the whole sign-off run with it, sample 27 of the 30-sample sparam run at tt found no operating point: gmin stepping failed, and so did source stepping and the transient operating point that ngspice tries last. Without `noopiter` all 30 samples converge. The warnings therefore stay in the logs as a known, harmless part of every operating point, and a NaN printed anywhere else (after the operating point, or with a failed run) is still a finding.
 
 ## Warnings that stand
 
