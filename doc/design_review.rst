@@ -232,7 +232,7 @@ below are from the schematic.
        supply, so its feed was in triode and the CB's collector-base junction
        went 0.4 to 0.8 V forward under drive
      - high
-     - a Vbe multiplier of 13/7 (about 1.86 Vbe)
+     - a Vbe multiplier of 1.75 with a diode in its collector
      - rows ``cascode_feed_headroom`` (at least 0.2 V) and
        ``cb_reverse_bias`` (least collector-base voltage at the strongest
        drive, at least 0 V) at every corner
@@ -240,9 +240,11 @@ below are from the schematic.
      - the thin-oxide beta helper saw 1.9 to 2.1 V from drain to bulk against
        the kit's 1.6 V, and the kit's SOA check was off
      - high
-     - a 1.2 kohm rppd drain resistor holds the helper's drain below 1.5 V,
-       with the bleed at 0.5 mA; every testbench was run once with the kit's
-       SOA check on (``doc/notes/soa-check.md``)
+     - the helper's drain is fed from the cascode-base stack through 330 ohm,
+       so it stays below 1.6 V while biased, starting or unbiased; every
+       testbench was run once with the kit's SOA check on
+       (``doc/notes/soa-check.md``), and the feed PMOS's standby case is on
+       the pending list
      - rows ``reference_headroom`` and ``bias_loop`` at every corner
    * - CR5
      - every sparam run and most power runs printed "The temperature

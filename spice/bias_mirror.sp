@@ -46,12 +46,12 @@ XCref3 nref vss cap_cmim w=58u l=58u
 XCref4 nref vss cap_cmim w=58u l=58u
 
 * BETA HELPER
-* The thin-oxide helper must keep its drain below 1.6 V to its grounded bulk at
-* 2.1 V. Most of the drop on XRd is the bleed, a ratio of two rppd, so it holds
-* over the resistor corners and leaves at least 0.18 V of Vds at slow_hot.
-XRd vcc helper_drain vss rppd w=2u l=9u b=0            ; 1.2 kohm, drain 1.47 to 1.49 V at 2.1 V
-XMh helper_drain nref vh vss sg13_lv_nmos w=320u l=0.5u ng=32  ; wide, so nref stays low at 0.55 mA
-XRbleed vh vss vss rppd w=2u l=14u b=0                 ; 1.85 kohm, 0.5 mA, sets the drain drop
+* The helper's drain is fed from the CB stack, not from VCC, so the thin-oxide
+* device stays below 1.6 V to its grounded bulk at every corner and while the
+* bias is off or starting. The stack feed carries its current.
+XRd vb_cascode helper_drain vss rppd w=1u l=1u b=0          ; 330 ohm, decouples the helper from the CB base
+XMh helper_drain nref vh vss sg13_lv_nmos w=320u l=0.5u ng=32  ; wide for a low Vgs, which keeps nref low
+XRbleed vh vss vss rppd w=0.5u l=18u b=0                    ; 9.5 kohm, 0.1 mA keeps the helper pole high
 XRiso1 vh biso vss rppd w=0.5u l=3.6u b=0           ; R_iso/2 for two reference units
 XRiso2 vh biso vss rppd w=0.5u l=3.6u b=0
 
@@ -86,14 +86,17 @@ XRisoo20 vh vb_output vss rppd w=0.5u l=3.6u b=0
 XCfo vb_output vss cap_cmim w=13u l=13u          ; 0.25 pF, more would cost loop phase
 
 * CB STACK FEED
-XMcb1 vb_cascode iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4  ; 0.53 mA in five units
+XMcb1 vb_cascode iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4  ; 0.83 mA in eight units, the helper included
 XMcb2 vb_cascode iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
 XMcb3 vb_cascode iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
 XMcb4 vb_cascode iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
 XMcb5 vb_cascode iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
+XMcb6 vb_cascode iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
+XMcb7 vb_cascode iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
+XMcb8 vb_cascode iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
 
 * CB STACK
-* A Vbe multiplier of 7/4 leaves about 0.3 V across the feed at slow_cold and
+* A Vbe multiplier of 1.75 leaves about 0.3 V across the feed at slow_cold and
 * keeps the CB's collector-base junction reverse biased at full drive. The
 * diode in its collector takes one Vbe, so neither unit sees more than 0.9 V.
 XQdio vb_cascode vb_cascode cmul vss npn13G2 Nx=1 le=0.9u we=0.07u

@@ -94,7 +94,7 @@ make test       # tests of the measurement code
 | input match | `spice/input_match.sp` | `rfin base vss` | shunt L, series cap_rfcmim |
 | driver | `spice/driver_stage.sp` | `base out vb vcc vss` | 4 unit npn13G2 at 1.5 mA, emitter L, collector L and rppd drop, cap_rfcmim decoupling and interstage cap |
 | output stage | `spice/output_stage.sp` | `in coll pad vb vbc vcc vss emit byp dec` | 20 CE and 20 CB units, CB base bypass, 3 pF series cap and damped VCC decoupling, all cap_rfcmim |
-| bias mirror | `spice/bias_mirror.sp` | `iref vb_driver vb_output vb_cascode vcc vss` | lv PMOS pre-mirror, two reference units, lv NMOS beta helper with rppd drain resistor, scaled rppd feeds, 1.75 Vbe CB stack |
+| bias mirror | `spice/bias_mirror.sp` | `iref vb_driver vb_output vb_cascode vcc vss` | lv PMOS pre-mirror, two reference units, lv NMOS beta helper fed from the CB stack, scaled rppd feeds, 1.75 Vbe CB stack |
 | pad protection | `spice/pad_protection.sp` | `pad tank vcc vss dec` | D_P and D_N as hv MOS drains, C_N in twelve cap_cmim plates, C_C, rppd pad divider, cap_rfcmim VCC decoupling |
 
 `spice/pa_driver.sp` joins the blocks with L_out, L_N, the pad estimate and
