@@ -28,36 +28,44 @@ This is the first cut, on transistors at every corner, with no layout yet.
 ## Results
 
 The figures below come from `make signoff` (`signoff run signoff/pa_driver.toml`)
-of 2026-12-22, which ended SIGNOFF OPEN. Every figure is from the schematic,
-with estimated wire loads and the 30 fF pad estimate, at the five corners of
-the specification (tt 2.0 V 27 C, slow_hot ss 1.9 V 85 C, slow_cold ss 1.9 V
--20 C, fast_cold ff 2.1 V -20 C, fast_hot ff 2.1 V 85 C). Nothing is extracted.
+of 2026-12-23 on a clean clone, which ended SIGNOFF OPEN. Every figure is from
+the schematic, with the kit's RF MIM models, estimated strap and ground-return
+inductances, estimated wire loads and the 30 fF pad estimate, at the five
+corners of the specification (tt 2.0 V 27 C, slow_hot ss 1.9 V 85 C,
+slow_cold ss 1.9 V -20 C, fast_cold ff 2.1 V -20 C, fast_hot ff 2.1 V 85 C).
+Nothing is extracted.
 
 | row | limit | worst | where | range | status |
 |---|---|---|---|---|---|
-| S21 at 60 GHz, typical | at least 10 dB | 19.93 dB | tt | | met |
-| S21 at 60 GHz | at least 10 dB | 14.11 dB | slow_hot | 14.11 to 25.08 dB | met |
-| S21, 30-sample bias mismatch | at least 10 dB | 19.48 dB | tt | 19.48 to 20.28 dB | met |
-| OP1dB, 60 GHz transient | at least 3 dBm | -0.04 dBm | slow_hot | -0.04 to 4.45 dBm | missed |
-| network loss at 60 GHz | at most 2.5 dB | 7.68 dB | slow_hot | 7.31 to 7.68 dB | missed |
-| network loss at 60 GHz, typical (stretch) | at most 2.0 dB | 7.48 dB | tt | | missed |
-| HBM 2 kV peak, PD | at most 3.0 V | 7.07 V | tt | | missed |
-| HBM 2 kV peak, NS | at most 3.0 V | 6.94 V | tt | | missed |
-| S22 at 60 GHz | at most -8 dB | -4.77 dB | slow_hot | -5.89 to -4.77 dB | missed |
-| S22, 57 to 64 GHz (stretch) | at most -10 dB | -3.08 dB | slow_hot | -3.82 to -3.08 dB | missed |
-| Rollett K, 1 to 120 GHz | above 1 | 32.7 | fast_cold | 32.7 to 76.0 | met |
+| S21 at 60 GHz, typical | at least 10 dB | 15.43 dB | tt | | met |
+| S21 at 60 GHz | at least 10 dB | 10.95 dB | slow_hot | 10.95 to 18.20 dB | met |
+| S21, 30-sample bias mismatch | at least 10 dB | 15.15 dB | tt | 15.15 to 15.70 dB | met |
+| OP1dB, 60 GHz transient | at least 3 dBm | -1.85 dBm | slow_hot | -1.85 to 3.23 dBm | missed |
+| network loss at 60 GHz | at most 2.5 dB | 7.10 dB | slow_hot | 6.56 to 7.10 dB | missed |
+| network loss at 60 GHz, typical (stretch) | at most 2.0 dB | 6.79 dB | tt | | missed |
+| HBM 2 kV peak, PD | at most 3.0 V | 7.07 V | tt | | out of reach |
+| HBM 2 kV peak, NS | at most 3.0 V | 6.94 V | tt | | out of reach |
+| S22 at 60 GHz | at most -8 dB | -4.17 dB | slow_hot | -7.31 to -4.17 dB | missed |
+| S22, 57 to 64 GHz (stretch) | at most -10 dB | -2.15 dB | slow_hot | -3.52 to -2.15 dB | missed |
+| Rollett K, 1 to 120 GHz | above 1 | 3.76 | fast_cold | 3.76 to 10.7 | met |
 | abs(delta), 1 to 120 GHz | below 1 | 0.978 | slow_hot | 0.977 to 0.978 | met |
-| bias loop phase margin | at least 45 deg | 80.1 deg | fast_cold | 80.1 to 91.0 deg | met |
-| DC power, typical | at most 90 mW | 76.9 mW | tt | | met |
-| DC power, 30-sample bias mismatch | at most 90 mW | 88.1 mW | tt | 68.0 to 88.1 mW | met |
+| Rollett K, every strap and return doubled | above 1 | 2.19 | fast_cold | 2.19 to 5.48 | met |
+| abs(delta), every strap and return doubled | below 1 | 0.978 | slow_hot | 0.977 to 0.978 | met |
+| least stage return, doubled | at least 10 pH | 10 pH | | | met |
+| ringing after a 0.2 V VCC step, late over early | at most 0.1 | 0.0002 | fast_cold | | met |
+| bias loop phase margin | at least 45 deg | 77.2 deg | fast_hot | 77.2 to 87.4 deg | met |
+| DC power, typical | at most 90 mW | 75.3 mW | tt | | met |
+| DC power, 30-sample bias mismatch | at most 90 mW | 86.9 mW | tt | 70.2 to 86.9 mW | met |
 | model gain error | at most 0.5 dB | | | | no model yet |
-| driver DC Vce | at most 1.6 V | 1.21 V | fast_cold | 0.89 to 1.21 V | met |
-| output CE DC Vce | at most 1.6 V | 1.03 V | fast_cold | 0.87 to 1.03 V | met |
-| output CB DC Vce | at most 1.6 V | 1.17 V | fast_hot | 0.98 to 1.17 V | met |
-| reference DC Vce | at most 1.6 V | 1.42 V | slow_cold | 1.12 to 1.42 V | met |
-| driver DC base current | at least 0 | 3.7 uA | fast_cold | 3.7 to 28.5 uA | met |
-| CB peak Vce under drive | at most 2.0 V | 1.76 V | fast_hot | 1.31 to 1.76 V | met |
-| reference headroom below VCC | at least 0.3 V | 0.48 V | slow_cold | 0.48 to 0.97 V | met |
+| driver DC Vce | at most 1.6 V | 1.20 V | fast_cold | 0.88 to 1.20 V | met |
+| output CE DC Vce | at most 1.6 V | 0.64 V | fast_cold | 0.55 to 0.64 V | met |
+| output CB DC Vce | at most 1.6 V | 1.52 V | fast_hot | 1.25 to 1.52 V | met |
+| reference DC Vce | at most 1.6 V | 1.37 V | slow_cold | 1.07 to 1.37 V | met |
+| driver DC base current | at least 0 | 3.8 uA | fast_cold | 3.8 to 28.8 uA | met |
+| CB peak Vce under drive | at most 2.0 V | 1.94 V | fast_cold | 1.59 to 1.94 V | met |
+| CB least collector-base voltage under drive | at least 0 V | -0.091 V | slow_cold | -0.091 to 0.19 V | missed |
+| cascode feed headroom below VCC | at least 0.2 V | 0.31 V | slow_cold | 0.31 to 0.69 V | met |
+| reference headroom below VCC | at least 0.3 V | 0.52 V | slow_cold | 0.52 to 1.02 V | met |
 
 ![S21, S22 and pad network loss at the five corners](doc/sparam.png)
 
@@ -66,10 +74,13 @@ The curves are from the same run, drawn by `make plots` (`doc/plots.py`).
 The pad diodes are the open problem. The kit's sg13_hv MOS cards put a
 junction and bulk resistance network in series with the drain junction, so a
 drain diode of the planned junction capacitance is both too resistive for the
-HBM rows and too lossy for the network row, and no diode size meets both. The
-lossy network also holds S22 and OP1dB below their limits. `signoff/pending`
-lists every row and part that is not met or not built, with its figure and
-reason, and `doc/design_review.rst` keeps the review findings.
+discharge rows and too lossy for the network row. The discharge rows are
+recorded as out of reach with three attempts (`doc/notes/pad-diode-attempt-*`),
+and the lossy network also holds S22 and OP1dB below their limits. At the cold
+corners the strongest drive of the compression bench swings the cascode
+collector below its base. `signoff/pending` lists every row and part that is
+not met or not built, with its figure and reason, and `doc/design_review.rst`
+keeps the review findings.
 
 ## Set-up
 

@@ -16,4 +16,6 @@ We did not keep `noopiter`. In the whole sign-off run with it, sample 27 of the 
 
 ## Warnings that stand
 
+Since the cascode-base stack became a Vbe multiplier with a diode in its collector, the operating points at fast_hot (sparam, sparam_straps, bias_loop, compression) print "Dynamic gmin stepping failed", then singular-matrix notes on the inner nodes of the stack's rppd chain, and then "True gmin stepping completed" (sign-off run of 2026-12-23 on a clean clone). Singular-matrix notes on the same chain also appear in some slow_hot and slow_cold runs. No run fell back to source stepping or to a transient operating point.
+
 "redefinition of .subckt inductor_q12, ignored" and the same for `bias_feed` and `bias_reference` stay. The leaves include `inductor_q12.sp` so that each leaf reads on its own, and signoff puts the listed cells in front of the top netlist, which brings the two bias halves a second time. The copies are the same text, so the first one that ngspice keeps is the one that the testbench meant.
