@@ -10,9 +10,9 @@ above 0 V. It is missed at the cold corners: -0.091 V at slow_cold and
 
 After the match retune the driver has 14 to 18 dB of gain at the cold
 corners, so -10 dBm in drives it 2 to 4 dB past compression there. The
-cascode collector then dips below the cascode base. The stack cannot drop much lower: a Vbe multiplier of 1.83 gave
--0.041 V at fast_cold, and 5/3 gave +0.10 V but put the CB's peak Vce at
-2.00 V and the output CE at 0.48 V DC (compression testbench at fast_cold and
+cascode collector then dips below the cascode base. Moving the stack does not
+help: a multiplier of 1.83 gave -0.041 V at fast_cold, and one of 5/3 gave
++0.10 V but put the CB's peak Vce at 2.00 V and the output CE at 0.48 V DC (compression testbench at fast_cold and
 power testbench at fast_hot, scratch runs at earlier tuning steps of the
 signal path).
 
