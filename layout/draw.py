@@ -170,8 +170,12 @@ class Drawing:
             "parallel": parallel,
         })
 
-    def feed(self, device, wfeed):
-        self.feeds.append({"device": device, "wfeed_um": round(wfeed, 4)})
+    def feed(self, device, wfeed, param=None):
+        """Record a MIM plate's drawn feed; plates of one param are taken in parallel as one plate inductance."""
+        entry = {"device": device, "wfeed_um": round(wfeed, 4)}
+        if param is not None:
+            entry["param"] = param
+        self.feeds.append(entry)
 
     def write(self, root="."):
         gds = os.path.join(root, "build", "gds", self.name + ".gds")
