@@ -162,13 +162,16 @@ class Drawing:
         self.top.shapes(self._layer(layer, TEXT)).insert(text)
 
     def strap(self, param, about, segments, parallel=1):
-        """Record a strap that the top netlist joins by inductance: segments are (layer, length, width) in um."""
-        self.straps.append({
-            "param": param,
-            "about": about,
-            "segments": [{"layer": layer, "length_um": round(length, 4), "width_um": round(width, 4)} for layer, length, width in segments],
-            "parallel": parallel,
-        })
+        """Record a strap that the top netlist joins by inductance: segments are (layer, length, width) in um,
+        or (layer, length, width, strips) for a segment drawn as identical strips side by side."""
+        entries = []
+        for segment in segments:
+            layer, length, width = segment[:3]
+            entry = {"layer": layer, "length_um": round(length, 4), "width_um": round(width, 4)}
+            if len(segment) > 3:
+                entry["strips"] = segment[3]
+            entries.append(entry)
+        self.straps.append({"param": param, "about": about, "segments": entries, "parallel": parallel})
 
     def feed(self, device, wfeed, param=None):
         """Record a MIM plate's drawn feed; plates of one param are taken in parallel as one plate inductance."""

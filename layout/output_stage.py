@@ -4,27 +4,14 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from draw import Drawing  # noqa: E402
+from rules import carries, cuts  # noqa: E402
 
 # The output pad and its ground lie south of the cell, across the edge y = 0.
 # L_out, L_series and L_trap lie north of it, over the notch above the array.
 d = Drawing("output_stage")
 
-# CURRENT DENSITY
-# SG13G2 Process Specification Rev. 1.2, section 2.15, 11 years at 105 C.
-MA_PER_UM = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0, "TopMetal1": 15.0, "TopMetal2": 16.0}
-MA_PER_CUT = {"Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4, "TopVia2": 10.0}
 UNIT_MA = 1.5   # collector current of each CE and CB unit
 STAGE_MA = 30.0
-
-
-def carries(layer, width, current):
-    if width * MA_PER_UM[layer] < current:
-        raise SystemExit(f"{layer} {width:.2f} um carries {width * MA_PER_UM[layer]:.1f} mA, under {current} mA")
-
-
-def cuts(layer, count, current):
-    if count * MA_PER_CUT[layer] < current:
-        raise SystemExit(f"{count} {layer} carry {count * MA_PER_CUT[layer]:.1f} mA, under {current} mA")
 
 
 def tie(x1, y1, x2, y2):

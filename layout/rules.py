@@ -1,0 +1,29 @@
+# CURRENT DENSITY
+# SG13G2 Process Specification Rev. 1.2, section 2.15, DC limits for 11 years
+# at 105 C: mA per um of line width and mA per cut.
+MA_PER_UM = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0, "TopMetal1": 15.0, "TopMetal2": 16.0}
+MA_PER_CUT = {"Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4, "TopVia2": 10.0}
+
+
+class RuleError(SystemExit):
+    """A drawn line or cut array below its rule; the layout script stops and writes no GDS."""
+
+
+def carries(layer, width, current, table=MA_PER_UM, what=""):
+    """Fail unless a line of this width carries the current in mA."""
+    if layer not in table:
+        raise RuleError(f"no current rule for {layer}")
+    allowed = width * table[layer]
+    if allowed < current:
+        raise RuleError(f"{what + ': ' if what else ''}{layer} {width:.2f} um carries {allowed:.1f} mA, under {current} mA")
+    return allowed
+
+
+def cuts(layer, count, current, table=MA_PER_CUT, what=""):
+    """Fail unless count cuts carry the current in mA; returns the count."""
+    if layer not in table:
+        raise RuleError(f"no current rule for {layer}")
+    allowed = count * table[layer]
+    if allowed < current:
+        raise RuleError(f"{what + ': ' if what else ''}{count} {layer} carry {allowed:.1f} mA, under {current} mA")
+    return count
