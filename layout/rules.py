@@ -14,7 +14,7 @@ def carries(layer, width, current, table=MA_PER_UM, what=""):
     if layer not in table:
         raise RuleError(f"no current rule for {layer}")
     allowed = width * table[layer]
-    if allowed < current:
+    if allowed < current - 1e-9:
         raise RuleError(f"{what + ': ' if what else ''}{layer} {width:.2f} um carries {allowed:.1f} mA, under {current} mA")
     return allowed
 
@@ -24,6 +24,6 @@ def cuts(layer, count, current, table=MA_PER_CUT, what=""):
     if layer not in table:
         raise RuleError(f"no current rule for {layer}")
     allowed = count * table[layer]
-    if allowed < current:
+    if allowed < current - 1e-9:
         raise RuleError(f"{what + ': ' if what else ''}{count} {layer} carry {allowed:.1f} mA, under {current} mA")
     return count
