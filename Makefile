@@ -48,8 +48,15 @@ compression-long: setup
 	$(PYTHON) -m rf.compression_long build/compression-long/$(CORNER) > build/compression-long-$(CORNER).txt; \
 	status=$$?; cat build/compression-long-$(CORNER).txt; exit $$status
 
-# Strap inductances of the drawn core from build/layout/CELL.straps.json,
-# written to spice/straps.sp and compared with it.
+# Strap and plate inductances of the drawn core from build/layout/CELL.straps.json:
+# every recorded strap, and every group of MIM feeds that names a param. Both
+# targets fail on a strap segment shorter than a fifth of its width (record it
+# as strips), on a plate group that is not all cap_cmim between the same two
+# nodes, and when spice/pa_driver.sp leaves a generated param unused or uses an
+# l_strap_*, l_ret_* or l_c* param that it neither defines nor gets from a
+# drawing. straps writes spice/straps.sp; straps-check only compares it with the
+# drawing and fails on a value missing on either side or off by more than
+# 0.1 pH and 1%.
 straps:
 	$(PYTHON) -m layout.straps
 

@@ -22,13 +22,19 @@ THICKNESS_UM = {
     "TopMetal2": 3.0,
 }
 
-# DRAWN STRAPS AND PLATES
-STRAPS = {
-    "output_stage": ("l_strap_emit", "l_strap_byp", "l_strap_dec", "l_ret_out"),
-    "pad_protection": ("l_strap_esd_dec", "l_strap_tank"),
-}
-PLATES = {"l_cn": ("pad_protection", "C_N", ("pad", "tank"))}  # cap_cmim between these ports
-ORDER = [name for cell in STRAPS for name in STRAPS[cell]] + list(PLATES)
+# DRAWN CELLS
+# Every d.strap() of these cells' records is a strap param, and every feed
+# with a param joins that param's plate group.
+CELLS = ("output_stage", "pad_protection")
+TOP = "pa_driver.sp"
+
+# C_N's feeds carried no param before the pad protection was redrawn. The
+# table stands in for them until they do.
+LEGACY_PLATES = {"l_cn": ("pad_protection", "C_N", ("pad", "tank"))}
+
+# Params of the drawn blocks that the top netlist takes from straps.sp.
+DRAWN_PARAM = re.compile(r"l_(strap|ret|c)\w*")
+NAME = re.compile(r"[a-z][a-z0-9_]*")
 
 # FEED FORMULA RANGE
 # capacitors_mod.lib states its feed formula for 1 um to 30 um and at most
@@ -61,8 +67,9 @@ def shown(path):
 # leaves out the return current in the ground under the strap, so it reads
 # high. On short wide straps it reads up to 7% low against the exact value
 # for a thin tape (at a length of half the width) and 5% high at a quarter.
-# Shorter still it reads far high (22% at a fifth, 3 times at a tenth), so
-# segments under a fifth of their width are noted.
+# Shorter still it reads far high (22% at a fifth, 3 times at a tenth), so a
+# segment under a fifth of its width is refused and must be recorded as
+# strips side by side, each at most five times as wide as it is long.
 SHORT_RATIO = 0.2
 
 
@@ -176,14 +183,12 @@ def read_record(path, cell):
 def read_strap(entry, path):
     if not isinstance(entry, dict) or not isinstance(entry.get("param"), str):
         raise StrapError(f"{shown(path)}: a strap without a param name: {entry!r}")
-    name = entry["param"]
+    name = param_name(entry["param"], path)
     where = f"{shown(path)}: {name}"
     segments = entry.get("segments")
     if not isinstance(segments, list) or not segments:
         raise StrapError(f"{where}: no segments")
-    parallel = entry.get("parallel", 1)
-    if isinstance(parallel, bool) or not isinstance(parallel, int) or parallel < 1:
-        raise StrapError(f"{where}: parallel must be a whole number of at least 1, got {parallel!r}")
+    parallel = whole(entry, "parallel", where)
     pieces = []
     for segment in segments:
         if not isinstance(segment, dict):
@@ -192,19 +197,38 @@ def read_strap(entry, path):
         if layer not in THICKNESS_UM:
             raise StrapError(f"{where}: unknown layer {layer!r} (known: {', '.join(THICKNESS_UM)})")
         length, width = positive(segment, "length_um", where), positive(segment, "width_um", where)
+        strips = whole(segment, "strips", where)
         if length < SHORT_RATIO * width:
-            print(f"note: {name} has a {layer} segment {length:g} um long and {width:g} um wide, "
-                  "where the bar formula reads high", file=sys.stderr)
-        pieces.append((layer, length, width))
-    value = strap([(length * 1e-6, width * 1e-6, THICKNESS_UM[layer] * 1e-6) for layer, length, width in pieces], parallel)
+            shape = f"and {width:g} um wide" if strips == 1 else f"in {strips} strips {width:g} um wide"
+            raise StrapError(f"{where}: a {layer} segment {length:g} um long {shape} is shorter than a fifth of its "
+                             f"width, where the bar formula reads far high; record it split into strips at most "
+                             f"{length / SHORT_RATIO:g} um wide")
+        pieces.append((layer, length, width, strips))
+    value = sum(bar(length * 1e-6, width * 1e-6, THICKNESS_UM[layer] * 1e-6) / strips
+                for layer, length, width, strips in pieces) / parallel
     about = entry.get("about", "")
     if not isinstance(about, str):
         raise StrapError(f"{where}: about must be text")
     return name, value, describe(about, pieces, parallel)
 
 
+def whole(entry, key, where):
+    """A count of at least 1, 1 when absent."""
+    value = entry.get(key, 1)
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise StrapError(f"{where}: {key} must be a whole number of at least 1, got {value!r}")
+    return value
+
+
+def param_name(name, path):
+    if not NAME.fullmatch(name):
+        raise StrapError(f"{shown(path)}: {name!r} is no lower-case SPICE param name")
+    return name
+
+
 def describe(about, pieces, parallel):
-    shapes = ", ".join(f"{layer} {length:g} by {width:g} um" for layer, length, width in pieces)
+    shapes = ", ".join(f"{layer} {length:g} by {width:g} um" + (f" in {strips} strips side by side" if strips > 1 else "")
+                       for layer, length, width, strips in pieces)
     if len(pieces) > 1:
         shapes += " in series"
     if parallel > 1:
@@ -212,8 +236,11 @@ def describe(about, pieces, parallel):
     return f"{about}, {shapes}" if about else shapes
 
 
+# PLATE GROUPS
 def read_feeds(feeds, devices, path):
+    """Drawn feed width in um by device key, and the device keys of each plate group in record order."""
     drawn = {}
+    groups = {}
     for entry in feeds:
         if not isinstance(entry, dict) or not isinstance(entry.get("device"), str):
             raise StrapError(f"{shown(path)}: a feed without a device name: {entry!r}")
@@ -223,59 +250,146 @@ def read_feeds(feeds, devices, path):
         if key in drawn:
             raise StrapError(f"{shown(path)}: two feeds for {entry['device']}")
         drawn[key] = positive(entry, "wfeed_um", f"{shown(path)}: {entry['device']}")
+        if "param" in entry:
+            if not isinstance(entry["param"], str):
+                raise StrapError(f"{shown(path)}: {entry['device']} has a param that is not a name: {entry['param']!r}")
+            groups.setdefault(param_name(entry["param"], path), []).append(key)
     for key, wfeed in drawn.items():
         device = devices[key]
         if device["model"] == "cap_rfcmim" and "wfeed" in device and not math.isclose(wfeed, device["wfeed"] / 1e-6, rel_tol=0.01):
             print(f"note: {device['name']} is drawn on a {wfeed:g} um feed, its schematic wfeed is "
                   f"{device['wfeed'] / 1e-6:g} um", file=sys.stderr)
-    return drawn
+    return drawn, groups
 
 
-def plate_group(cell, label, nodes, devices, drawn, path):
-    members = [device for device in devices.values()
-               if device["model"] == "cap_cmim" and sorted(n.lower() for n in device["nodes"]) == sorted(nodes)]
-    if not members:
-        raise StrapError(f"{shown(path)}: no cap_cmim between {' and '.join(nodes)} in the schematic of {cell}")
+def pair(device):
+    return tuple(sorted(node.lower() for node in device["nodes"]))
+
+
+def plate_inductance(members, drawn, path):
+    """Plates in parallel, each lplate + 2 lfeed, and the shapes for the comment."""
     admittance = 0.0
     shapes = set()
     for device in members:
-        key = device["name"].lower()
-        if key not in drawn:
-            raise StrapError(f"{shown(path)}: no drawn feed for {device['name']}")
-        length, width, wfeed = device["l"], device["w"], drawn[key] * 1e-6
+        length, width, wfeed = device["l"], device["w"], drawn[device["name"].lower()] * 1e-6
         if not FEED_MIN_UM <= wfeed / 1e-6 <= min(FEED_MAX_UM, width / 1e-6 - FEED_MARGIN_UM) + 1e-9:
             raise StrapError(f"{shown(path)}: {device['name']} feed {wfeed / 1e-6:g} um is outside the kit's feed formula "
                              f"({FEED_MIN_UM:g} um to the lesser of {FEED_MAX_UM:g} um and w - {FEED_MARGIN_UM:g} um)")
         admittance += 1 / cmim_plate(length, width, wfeed)
         shapes.add(f"{length / 1e-6:g} by {width / 1e-6:g} um on {wfeed / 1e-6:g} um feeds")
-    about = f"{label}, {len(members)} cap_cmim plates of {' and '.join(sorted(shapes))}, lplate + 2 lfeed each, in parallel"
-    return 1 / admittance, about
+    count = f"{len(members)} cap_cmim plates" if len(members) > 1 else "1 cap_cmim plate"
+    return 1 / admittance, f"{count} of {' and '.join(sorted(shapes))}"
+
+
+def plate_group(name, keys, devices, drawn, path):
+    members = [devices[key] for key in keys]
+    for device in members:
+        if device["model"] != "cap_cmim":
+            raise StrapError(f"{shown(path)}: {name} takes {device['name']}, a {device['model']}; the plates of a "
+                             "group must all be cap_cmim in the schematic")
+    nodes = pair(members[0])
+    for device in members[1:]:
+        if pair(device) != nodes:
+            raise StrapError(f"{shown(path)}: the plates of {name} join different nodes: {members[0]['name']} "
+                             f"{' and '.join(nodes)}, {device['name']} {' and '.join(pair(device))}")
+    for device in devices.values():
+        if device["model"] == "cap_cmim" and pair(device) == nodes and device["name"].lower() not in keys:
+            raise StrapError(f"{shown(path)}: {device['name']} lies between {' and '.join(nodes)} like the plates of "
+                             f"{name}, but no feed of it names {name}")
+    value, shapes = plate_inductance(members, drawn, path)
+    names = [device["name"] for device in members]
+    names = " and ".join(names) if len(names) < 3 else f"{names[0]} to {names[-1]}"
+    return value, f"{names}, {shapes} between {' and '.join(nodes)}, lplate + 2 lfeed each, in parallel"
+
+
+def legacy_group(cell, label, nodes, devices, drawn, path):
+    members = [device for device in devices.values() if device["model"] == "cap_cmim" and pair(device) == tuple(sorted(nodes))]
+    if not members:
+        raise StrapError(f"{shown(path)}: no cap_cmim between {' and '.join(nodes)} in the schematic of {cell}")
+    for device in members:
+        if device["name"].lower() not in drawn:
+            raise StrapError(f"{shown(path)}: no drawn feed for {device['name']}")
+    value, shapes = plate_inductance(members, drawn, path)
+    return value, f"{label}, {shapes}, lplate + 2 lfeed each, in parallel", {device["name"].lower() for device in members}
+
+
+# DRAWN VALUES
+def record_path(layout, cell):
+    return Path(layout) / f"{cell}.straps.json"
 
 
 def compute(layout, schematics):
-    """Every drawn value by name, as (henry, comment), and the records read."""
+    """Every drawn value by name, as (henry, comment), in the order of cells and records, and the records read."""
     values = {}
     records = []
-    for cell, names in STRAPS.items():
-        path = Path(layout) / f"{cell}.straps.json"
+
+    def add(name, value, path):
+        if name in values:
+            raise StrapError(f"{shown(path)}: {name} given twice")
+        values[name] = value
+
+    for cell in CELLS:
+        path = record_path(layout, cell)
         straps, feeds = read_record(path, cell)
         records.append(path)
         for entry in straps:
             name, value, about = read_strap(entry, path)
-            if name not in names:
-                raise StrapError(f"{shown(path)}: {name} is no strap of {cell} (expected {', '.join(names)})")
-            if name in values:
-                raise StrapError(f"{shown(path)}: {name} given twice")
-            values[name] = (value, about)
-        for name in names:
-            if name not in values:
-                raise StrapError(f"{shown(path)}: strap {name} is missing")
+            add(name, (value, about), path)
         devices = read_capacitors(Path(schematics) / f"{cell}.sp", cell)
-        drawn = read_feeds(feeds, devices, path)
-        for name, (plate_cell, label, nodes) in PLATES.items():
-            if plate_cell == cell:
-                values[name] = plate_group(cell, label, nodes, devices, drawn, path)
+        drawn, groups = read_feeds(feeds, devices, path)
+        for name, keys in groups.items():
+            add(name, plate_group(name, keys, devices, drawn, path), path)
+        legacy = set()
+        for name, (plate_cell, label, nodes) in LEGACY_PLATES.items():
+            if plate_cell == cell and name not in groups:
+                value, about, members = legacy_group(cell, label, nodes, devices, drawn, path)
+                add(name, (value, about), path)
+                legacy |= members
+        covered = {key for keys in groups.values() for key in keys} | legacy
+        for key, device in devices.items():
+            if device["model"] == "cap_cmim" and key not in covered:
+                print(f"note: {cell} {device['name']} is a cap_cmim in no plate group, so its plate and feed "
+                      "inductance is not simulated", file=sys.stderr)
     return values, records
+
+
+# TOP NETLIST
+def read_top(path):
+    """Params that the top netlist defines, and the names its expressions use."""
+    path = Path(path)
+    if not path.is_file():
+        raise StrapError(f"{shown(path)}: missing")
+    defined, used = set(), set()
+    for line in path.read_text().splitlines():
+        line = line.split(";")[0].split("$ ")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        match = re.match(r"\.param\s+(\w+)\s*=\s*(.*)", line, re.IGNORECASE)
+        if match:
+            defined.add(match.group(1).lower())
+            used.update(name.lower() for name in re.findall(r"[A-Za-z_]\w*", match.group(2)))
+            continue
+        for expression in re.findall(r"\{([^}]*)\}", line):
+            used.update(name.lower() for name in re.findall(r"[A-Za-z_]\w*", expression))
+    return defined, used
+
+
+def tie_to_top(names, top, target):
+    """Every generated param used by the top netlist, and every drawn param it uses generated."""
+    defined, used = read_top(top)
+    problems = []
+    for name in names:
+        if name in defined:
+            problems.append(f"{shown(top)} defines {name} itself, which a drawing records; take the .param out of it")
+        elif name not in used:
+            problems.append(f"{shown(top)} never uses {name}, which goes into {shown(target)}; "
+                            "join it in the top netlist where its current flows")
+    for name in sorted(used - defined - set(names)):
+        if DRAWN_PARAM.fullmatch(name):
+            problems.append(f"{shown(top)} uses {name}, which no drawing records; record it with d.strap() "
+                            "or d.feed(..., param=) in the block's layout script")
+    if problems:
+        raise StrapError("\n".join(problems))
 
 
 # STRAPS.SP
@@ -285,8 +399,7 @@ def render(values, records):
     lines += [f"* and {source}" for source in sources[1:]]
     lines[-1] += "."
     lines += ["* Do not edit: draw the blocks and run make straps.", ""]
-    for name in ORDER:
-        value, about = values[name]
+    for name, (value, about) in values.items():
         lines.append(f".param {name} = {value * 1e12:.4f}p ; {about}")
     return "\n".join(lines) + "\n"
 
@@ -324,7 +437,7 @@ def check(values, target):
     committed = read_committed(target)
     failed = []
     print(f"{'param':<18}{'drawn pH':>10}{'committed pH':>14}")
-    for name in ORDER + sorted(set(committed) - set(ORDER)):
+    for name in list(values) + sorted(set(committed) - set(values)):
         drawn = values[name][0] * 1e12 if name in values else None
         held = committed[name] * 1e12 if name in committed else None
         if drawn is None or held is None:
@@ -343,10 +456,13 @@ def main(arguments=None):
     parser.add_argument("--layout", default=ROOT / "build" / "layout", help="folder of the CELL.straps.json records")
     parser.add_argument("--schematics", default=ROOT / "spice", help="folder of the blocks' schematics")
     parser.add_argument("--straps", default=ROOT / "spice" / "straps.sp", help="the generated netlist")
+    parser.add_argument("--top", help="the top netlist that includes it (default: pa_driver.sp beside the schematics)")
     parser.add_argument("--check", action="store_true", help="compare the generated netlist with the drawing")
     options = parser.parse_args(arguments)
+    top = Path(options.top) if options.top else Path(options.schematics) / TOP
     try:
         values, records = compute(options.layout, options.schematics)
+        tie_to_top(values, top, options.straps)
         if options.check:
             failed = check(values, options.straps)
             if failed:
@@ -356,7 +472,8 @@ def main(arguments=None):
             return 0
         write(values, records, options.straps)
     except StrapError as error:
-        print(f"error: {error}", file=sys.stderr)
+        for line in str(error).splitlines():
+            print(f"error: {line}", file=sys.stderr)
         return 1
     print(f"{shown(options.straps)}: {len(values)} values")
     return 0

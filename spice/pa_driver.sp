@@ -20,20 +20,22 @@
 * Metal5 0.49 um, Metal1 0.42 um). The formula leaves out the ground under
 * the strap, so it reads high, but on straps shorter than about twice their
 * width it reads up to 7% low against the exact value for a thin tape. Below
-* a fifth of the width it reads far high, and the generator notes it.
+* a fifth of the width it reads far high, so such a segment is drawn and
+* recorded as identical strips side by side, taken as one strip's L over
+* their count.
 * Mutual inductance between segments is left out, which reads low for
 * segments in line, and n identical straps in parallel are taken as L/n,
 * which reads low by their mutual inductance. strap_scale doubles every strap
 * and return in the sparam_straps and supply_step testbenches to cover the
 * low side.
 *
-* C_N's cap_cmim plates of side l, w on feeds of width wfeed get the kit's
-* cap_rfcmim formulas (capacitors_mod.lib), one feed on each plate, in pH
-* with lengths in um:
+* The cap_cmim plates of each drawn group (l_cn and every other l_c param)
+* of side l, w on feeds of width wfeed get the kit's cap_rfcmim formulas
+* (capacitors_mod.lib), in pH with lengths in um:
 *   lplate = 0.353158*l + 0.485684*l/w
 *   lfeed = 6.03468 + 0.0814268*w - 0.821243*ln(wfeed)/ln(1.55)
-* and l_cn is the plates' lplate + 2*lfeed in parallel. Like the kit's own
-* cap_rfcmim plates, it is not doubled with the straps.
+* and the group's param is its plates' lplate + 2*lfeed in parallel. Like
+* the kit's own cap_rfcmim plates, it is not doubled with the straps.
 .param strap_scale = 1
 .include straps.sp
 

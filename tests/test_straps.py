@@ -31,6 +31,11 @@ def staged(tmp_path, case=SMALL):
     return folder
 
 
+def run_staged(folder, target):
+    """Records, schematics and top netlist all from the staged folder."""
+    return generate("--layout", folder, "--schematics", folder, "--straps", target)
+
+
 def edit(folder, cell, change):
     path = folder / f"{cell}.straps.json"
     record = json.loads(path.read_text())
@@ -147,6 +152,28 @@ def test_small_case_values_by_formula():
     assert committed["l_strap_byp"] == pytest.approx(straps.bar(30 * UM, 10 * UM, 0.49 * UM) / 2, abs=1e-16)
     plates = 1 / (1 / straps.cmim_plate(18.3 * UM, 18.3 * UM, 17.1 * UM) + 1 / straps.cmim_plate(12 * UM, 10 * UM, 5 * UM))
     assert committed["l_cn"] == pytest.approx(plates, abs=1e-16)
+    series = 1 / (1 / straps.cmim_plate(10 * UM, 20 * UM, 1.55**2 * UM) + 1 / straps.cmim_plate(20 * UM, 10 * UM, 1 * UM))
+    assert committed["l_cs"] == pytest.approx(series, abs=1e-16)
+    decoupling = straps.bar(20 * UM, 12 * UM, 3 * UM) + straps.bar(10 * UM, 12 * UM, 3 * UM) / 3
+    assert committed["l_strap_esd_dec"] == pytest.approx(decoupling, abs=1e-16)
+
+
+def test_plate_group_by_hand():
+    # XCs1, 10 by 20 um on a 1.55^2 um feed: 15.815882 pH as above. XCs2,
+    # 20 by 10 um on a 1 um feed: lplate 7.06316 + 0.971368 = 8.034528, lfeed
+    # 6.03468 + 0.814268 = 6.848948, so 21.732424. In parallel
+    # 15.815882*21.732424/37.548306 = 9.154007 pH.
+    committed = straps.read_committed(ROOT / SMALL / "straps.sp")
+    assert committed["l_cs"] / PH == pytest.approx(9.154007, abs=1e-4)
+
+
+def test_strip_segment_by_hand():
+    # TopMetal2 10 um long in 3 strips 12 um wide, section 15 um: 2e-12 *
+    # (ln(20/15) + 0.5 + 0.2235*1.5) = 2.245864 pH a strip, 0.748621 pH for
+    # three, on top of the 20 by 12 um segment
+    committed = straps.read_committed(ROOT / SMALL / "straps.sp")
+    single = straps.bar(20 * UM, 12 * UM, 3 * UM)
+    assert (committed["l_strap_esd_dec"] - single) / PH == pytest.approx(0.748621, abs=1e-4)
 
 
 def test_estimates_case_gives_the_schematic_estimates(tmp_path):
@@ -154,7 +181,7 @@ def test_estimates_case_gives_the_schematic_estimates(tmp_path):
     # pH. The return had no floor plan, so the case draws it 31 um by 80 um on
     # TopMetal2 for its 5 pH.
     target = tmp_path / "straps.sp"
-    code, _, error = generate("--layout", ESTIMATES, "--straps", target)
+    code, _, error = generate("--layout", ESTIMATES, "--schematics", ESTIMATES, "--straps", target)
     assert code == 0, error
     committed = straps.read_committed(target)
     expected = {"l_strap_emit": 1.72255, "l_strap_byp": 2.68917, "l_strap_dec": 1.47355, "l_ret_out": 5.0,
@@ -166,13 +193,15 @@ def test_estimates_case_gives_the_schematic_estimates(tmp_path):
 
 
 @pytest.mark.parametrize("damage, message", [
-    (lambda record: record["straps"].pop(1), "strap l_strap_byp is missing"),
+    (lambda record: record["straps"].pop(1), "uses l_strap_byp, which no drawing records"),
     (lambda record: record["straps"][0]["segments"][0].update(layer="Metal7"), "unknown layer 'Metal7'"),
     (lambda record: record["straps"][0]["segments"][0].update(width_um="40u"), "width_um must be a positive number"),
     (lambda record: record["straps"][1].update(parallel=0), "parallel must be a whole number"),
     (lambda record: record["straps"][2].update(segments=[]), "l_strap_dec: no segments"),
     (lambda record: record["straps"].append(dict(record["straps"][0])), "l_strap_emit given twice"),
-    (lambda record: record["straps"][3].update(param="l_ret_in"), "l_ret_in is no strap of output_stage"),
+    (lambda record: record["straps"][3].update(param="l_ret_in"), "defines l_ret_in itself, which a drawing records"),
+    (lambda record: record["straps"][3].update(param="L-ret"), "'L-ret' is no lower-case SPICE param name"),
+    (lambda record: record["feeds"][3].update(param=7), "XCs2 has a param that is not a name"),
     (lambda record: record.update(cell="pad_protection"), "expected a record of cell output_stage"),
     (lambda record: record["feeds"].append({"device": "XCx9", "wfeed_um": 2.0}), "XCx9, which is no MIM"),
 ])
@@ -180,7 +209,7 @@ def test_damaged_record_fails_and_writes_nothing(tmp_path, damage, message):
     folder = staged(tmp_path)
     edit(folder, "output_stage", damage)
     target = tmp_path / "straps.sp"
-    code, _, error = generate("--layout", folder, "--schematics", SMALL, "--straps", target)
+    code, _, error = run_staged(folder, target)
     assert code != 0
     assert message in error
     assert not target.exists()
@@ -223,18 +252,189 @@ def test_missing_record_fails(tmp_path):
 def test_feed_off_the_schematic_is_noted(tmp_path):
     folder = staged(tmp_path)
     edit(folder, "output_stage", lambda record: record["feeds"][0].update(wfeed_um=12.0))
-    code, _, error = generate("--layout", folder, "--schematics", SMALL, "--straps", tmp_path / "straps.sp")
+    code, _, error = run_staged(folder, tmp_path / "straps.sp")
     assert code == 0
     assert "XCbyp1 is drawn on a 12 um feed, its schematic wfeed is 15.1 um" in error
 
 
-def test_very_short_segment_is_noted(tmp_path):
+# STRIPS
+@pytest.mark.parametrize("strips", [0, 1.5, -2, True, "3"])
+def test_strip_count_must_be_whole(tmp_path, strips):
+    folder = staged(tmp_path)
+    edit(folder, "pad_protection", lambda record: record["straps"][0]["segments"][1].update(strips=strips))
+    code, _, error = run_staged(folder, tmp_path / "straps.sp")
+    assert code != 0
+    assert "strips must be a whole number of at least 1" in error
+
+
+def test_very_short_segment_fails(tmp_path):
     folder = staged(tmp_path)
     edit(folder, "pad_protection", lambda record: record["straps"][1]["segments"].append(
         {"layer": "TopMetal2", "length_um": 2.0, "width_um": 40.0}))
-    code, _, error = generate("--layout", folder, "--schematics", SMALL, "--straps", tmp_path / "straps.sp")
-    assert code == 0
-    assert "l_strap_tank has a TopMetal2 segment 2 um long and 40 um wide" in error
+    target = tmp_path / "straps.sp"
+    code, _, error = run_staged(folder, target)
+    assert code != 0
+    assert ("l_strap_tank: a TopMetal2 segment 2 um long and 40 um wide is shorter than a fifth of its width" in error
+            and "strips at most 10 um wide" in error)
+    assert not target.exists()
+
+
+def test_short_strips_fail(tmp_path):
+    folder = staged(tmp_path)
+    edit(folder, "pad_protection", lambda record: record["straps"][0]["segments"][1].update(length_um=2.0))
+    code, _, error = run_staged(folder, tmp_path / "straps.sp")
+    assert code != 0
+    assert "a TopMetal2 segment 2 um long in 3 strips 12 um wide is shorter than a fifth of its width" in error
+
+
+def test_short_segment_split_into_strips_passes(tmp_path):
+    # 2 by 40 um as four strips of 10 um, exactly a fifth
+    folder = staged(tmp_path)
+    edit(folder, "pad_protection", lambda record: record["straps"][1]["segments"].append(
+        {"layer": "TopMetal2", "length_um": 2.0, "width_um": 10.0, "strips": 4}))
+    target = tmp_path / "straps.sp"
+    code, _, error = run_staged(folder, target)
+    assert code == 0, error
+    expected = straps.bar(10 * UM, 40 * UM, 0.49 * UM) + straps.bar(2 * UM, 10 * UM, 3 * UM) / 4
+    assert straps.read_committed(target)["l_strap_tank"] == pytest.approx(expected, abs=1e-16)
+    assert "TopMetal2 2 by 10 um in 4 strips side by side" in target.read_text()
+
+
+# PLATE GROUPS
+def test_group_value_in_either_feed_order(tmp_path):
+    folder = staged(tmp_path)
+    edit(folder, "output_stage", lambda record: record.update(feeds=record["feeds"][::-1]))
+    target = tmp_path / "straps.sp"
+    code, _, error = run_staged(folder, target)
+    assert code == 0, error
+    assert straps.read_committed(target)["l_cs"] / PH == pytest.approx(9.154007, abs=1e-4)
+
+
+def test_param_on_the_c_n_feeds_gives_the_table_value(tmp_path):
+    folder = staged(tmp_path)
+
+    def name(record):
+        for entry in record["feeds"]:
+            if entry["device"].startswith("XCn"):
+                entry["param"] = "l_cn"
+    edit(folder, "pad_protection", name)
+    target = tmp_path / "straps.sp"
+    code, _, error = run_staged(folder, target)
+    assert code == 0, error
+    expected = straps.read_committed(ROOT / SMALL / "straps.sp")["l_cn"]
+    assert straps.read_committed(target)["l_cn"] == pytest.approx(expected, abs=1e-16)
+    assert "XCn1 and XCn2, 2 cap_cmim plates" in target.read_text()
+
+
+@pytest.mark.parametrize("device, message", [
+    ("XCbyp1", "l_cs takes XCbyp1, a cap_rfcmim; the plates of a group must all be cap_cmim"),
+    ("XCpad", "the plates of l_cs join different nodes: XCs1 pad and series, XCpad pad and vss"),
+])
+def test_group_of_unlike_plates_fails(tmp_path, device, message):
+    folder = staged(tmp_path)
+    edit(folder, "output_stage", lambda record: [entry.update(param="l_cs") for entry in record["feeds"]
+                                                 if entry["device"] == device])
+    code, _, error = run_staged(folder, tmp_path / "straps.sp")
+    assert code != 0
+    assert message in error
+
+
+def test_plate_left_out_of_its_group_fails(tmp_path):
+    folder = staged(tmp_path)
+    edit(folder, "pad_protection", lambda record: record["feeds"][0].update(param="l_cn"))
+    code, _, error = run_staged(folder, tmp_path / "straps.sp")
+    assert code != 0
+    assert "XCn2 lies between pad and tank like the plates of l_cn, but no feed of it names l_cn" in error
+
+
+def test_plate_in_no_group_is_noted(tmp_path):
+    code, _, error = run_staged(staged(tmp_path), tmp_path / "straps.sp")
+    assert code == 0, error
+    assert "output_stage XCpad is a cap_cmim in no plate group" in error
+    assert "pad_protection XCc is a cap_cmim in no plate group" in error
+
+
+@pytest.mark.parametrize("side, wfeed, passes", [(40.0, 30.0, True), (40.0, 30.5, False),
+                                                 (10.0, 8.8, True), (10.0, 8.9, False)])
+def test_feed_limit_is_the_lesser_of_its_two_bounds(tmp_path, side, wfeed, passes):
+    # 30 um binds on a 40 um plate, w - 1.2 um on a 10 um plate
+    folder = staged(tmp_path)
+    schematic = folder / "output_stage.sp"
+    schematic.write_text(schematic.read_text().replace("XCs1 series pad cap_cmim w=20u l=10u",
+                                                       f"XCs1 series pad cap_cmim w={side}u l=10u"))
+    edit(folder, "output_stage", lambda record: record["feeds"][2].update(wfeed_um=wfeed))
+    code, _, error = run_staged(folder, tmp_path / "straps.sp")
+    assert (code == 0) == passes, error
+
+
+# ORDER
+def test_values_follow_cells_then_records(tmp_path):
+    folder = staged(tmp_path)
+    edit(folder, "output_stage", lambda record: record.update(straps=record["straps"][::-1]))
+    target = tmp_path / "straps.sp"
+    code, _, error = run_staged(folder, target)
+    assert code == 0, error
+    names = list(straps.read_committed(target))
+    assert names == ["l_ret_out", "l_strap_dec", "l_strap_byp", "l_strap_emit", "l_cs",
+                     "l_strap_esd_dec", "l_strap_tank", "l_cn"]
+
+
+def test_drift_test_reads_every_cell():
+    assert straps.CELLS == ("output_stage", "pad_protection")
+    assert straps.record_path("build/layout", "output_stage") == Path("build/layout/output_stage.straps.json")
+
+
+# TOP NETLIST
+def test_generated_param_unused_by_the_top_netlist_fails(tmp_path):
+    folder = staged(tmp_path)
+    top = folder / "pa_driver.sp"
+    top.write_text("\n".join(line for line in top.read_text().splitlines() if not line.startswith("Lcs ")) + "\n")
+    target = tmp_path / "straps.sp"
+    code, _, error = run_staged(folder, target)
+    assert code != 0
+    assert "pa_driver.sp never uses l_cs, which goes into" in error
+    assert not target.exists()
+
+
+def test_param_in_a_comment_is_not_a_use(tmp_path):
+    folder = staged(tmp_path)
+    top = folder / "pa_driver.sp"
+    top.write_text(top.read_text().replace("Lcs series series_cs {l_cs}", "* Lcs series series_cs {l_cs}"))
+    code, _, error = run_staged(folder, tmp_path / "straps.sp")
+    assert code != 0
+    assert "never uses l_cs" in error
+
+
+@pytest.mark.parametrize("name", ["l_cbyp", "l_strap_riser", "l_ret_plane"])
+def test_drawn_param_used_but_not_generated_fails(tmp_path, name):
+    folder = staged(tmp_path)
+    top = folder / "pa_driver.sp"
+    top.write_text(top.read_text().replace(".ends pa_driver", f"Lnew byp vss {{2*{name}}}\n.ends pa_driver"))
+    code, _, error = run_staged(folder, tmp_path / "straps.sp")
+    assert code != 0
+    assert f"pa_driver.sp uses {name}, which no drawing records" in error
+
+
+def test_own_params_of_the_top_netlist_pass(tmp_path):
+    # l_ret_in is defined by the top netlist itself, and l_n is no drawn name
+    folder = staged(tmp_path)
+    top = folder / "pa_driver.sp"
+    top.write_text(top.read_text().replace(".ends pa_driver", "Ln tank vss {l_n}\n.ends pa_driver"))
+    code, _, error = run_staged(folder, tmp_path / "straps.sp")
+    assert code == 0, error
+
+
+def test_missing_top_netlist_fails(tmp_path):
+    folder = staged(tmp_path)
+    (folder / "pa_driver.sp").unlink()
+    code, _, error = run_staged(folder, tmp_path / "straps.sp")
+    assert code != 0
+    assert "pa_driver.sp: missing" in error
+
+
+def test_committed_straps_tie_to_the_top_netlist():
+    names = straps.read_committed(ROOT / "spice" / "straps.sp")
+    straps.tie_to_top(names, ROOT / "spice" / "pa_driver.sp", ROOT / "spice" / "straps.sp")
 
 
 # DRIFT CHECK
