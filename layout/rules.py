@@ -1,3 +1,5 @@
+import sys
+
 # CURRENT DENSITY
 # SG13G2 Process Specification Rev. 1.2, section 2.15, DC limits for 11 years
 # at 105 C: mA per um of line width and mA per cut.
@@ -7,6 +9,12 @@ MA_PER_CUT = {"Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4
 
 class RuleError(SystemExit):
     """A drawn line or cut array below its rule; the layout script stops and writes no GDS."""
+
+    # KLayout prints nothing for a SystemExit with a text, and exits 0, so the
+    # message goes to stderr here. The Makefile checks that the GDS was written.
+    def __init__(self, message):
+        print(f"error: {message}", file=sys.stderr)
+        super().__init__(message)
 
 
 def carries(layer, width, current, table=MA_PER_UM, what=""):
