@@ -80,3 +80,63 @@ def test_netlist_without_capacitors_fails(tmp_path):
     code, _, error = table(path)
     assert code != 0
     assert "no capacitor found" in error
+
+
+# KIT MODEL'S BOTTOM PLATE
+# A 10 by 10 um plate on a 5 um feed: Cox = 0.48922 + 0.0965145*20 +
+# 0.00610947*100 + 0.017*25 = 3.455457 fF, Csub = 50.1021 + 0.277881*20 +
+# 1.25023e-5*100 = 55.660970 fF, Rsub = 610.132 - 22.337 + 0.434371 =
+# 588.229371 ohm.
+def test_substrate_branch_by_hand():
+    cox, csub, rsub = wiring.substrate_branch(10, 10, 5)
+    assert cox / FF == pytest.approx(3.455457, abs=1e-6)
+    assert csub / FF == pytest.approx(55.660970, abs=1e-6)
+    assert rsub == pytest.approx(588.229371, abs=1e-6)
+
+
+def test_bottom_plate_at_60_ghz_by_hand():
+    # omega = 3.76991e11: Rsub/(1 + j omega Rsub Csub) = 3.8356 - j47.345 ohm,
+    # and Cox is -j767.65 ohm, so Y = 1/(3.8356 - j814.995) and
+    # C = Im(Y)/omega = 1.22697e-3/3.76991e11 = 3.2547 fF
+    assert wiring.bottom_plate(10, 10, 5, 60e9) / FF == pytest.approx(3.2547, abs=2e-4)
+
+
+def test_bottom_plate_far_from_the_substrate_corner():
+    # Rsub shorts Csub at low frequency, so Cox alone is left. At high
+    # frequency Csub carries the current, and Cox and Csub are in series:
+    # 3.455457*55.660970/59.116427 = 3.253480 fF
+    assert wiring.bottom_plate(10, 10, 5, 1e6) / FF == pytest.approx(3.455457, rel=1e-4)
+    assert wiring.bottom_plate(10, 10, 5, 1e15) / FF == pytest.approx(3.253480, rel=1e-5)
+
+
+def test_model_plates_by_bottom_node():
+    nets = wiring.model_plates(ROOT / "tests" / "cases" / "wiring_plates.sp", 60e9)
+    assert set(nets) == {"a", "b"}
+    assert nets["b"][0] == 2 and nets["b"][1] / FF == pytest.approx(2 * 3.2547, abs=4e-4)
+    assert nets["a"][0] == 1 and nets["a"][1] / FF == pytest.approx(3.2547, abs=2e-4)
+
+
+def test_model_plates_table():
+    code, output, error = table(ROOT / "tests" / "cases" / "wiring_plates.sp", "--plates")
+    assert code == 0, error
+    assert [line.split() for line in output.splitlines()[1:]] == [["b", "2", "6.51"], ["a", "1", "3.25"]]
+
+
+@pytest.mark.parametrize("change, message", [
+    (("wfeed=5u  ;", ";"), "XC2 gives no wfeed"),
+    (("XC3 a b vss cap_rfcmim w=10u", "XC3 a b vss cap_rfcmim w=1o0u"), "XC3 has an unread w=1o0u"),
+    (("cap_rfcmim", "cap_mim"), "no cap_rfcmim"),
+])
+def test_garbled_schematic_fails(tmp_path, change, message):
+    path = tmp_path / "wiring_plates.sp"
+    text = (ROOT / "tests" / "cases" / "wiring_plates.sp").read_text()
+    path.write_text(text.replace(*change))
+    code, _, error = table(path, "--plates")
+    assert code != 0
+    assert message in error
+
+
+def test_missing_schematic_fails(tmp_path):
+    code, _, error = table(tmp_path / "wiring_plates.sp", "--plates")
+    assert code != 0
+    assert "wiring_plates.sp: missing" in error
