@@ -5,7 +5,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 BENCH ?= sparam
 CORNER ?= tt
 
-.PHONY: setup sizing test signoff sim crossings plots tradeoff compression-long gds gds-output_stage gds-pad_protection straps straps-check pictures clean
+.PHONY: setup sizing test signoff sim crossings plots tradeoff compression-long gds gds-output_stage gds-pad_protection straps straps-check plate-probe pictures clean
 
 setup: build/.requirements
 
@@ -76,6 +76,19 @@ gds-pad_protection:
 	test -f build/gds/pad_protection.gds
 
 gds: gds-output_stage gds-pad_protection
+
+# One plate of each drawn RF capacitor size, as the rfcmim and as the cmim
+# PCell, extracted alone: the bottom plate's capacitance that Magic gives
+# against what the kit's cap_rfcmim model already holds.
+plate-probe:
+	rm -f build/gds/plate_probe_rfcmim.gds build/gds/plate_probe_cmim.gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plate_probe.py
+	test -f build/gds/plate_probe_rfcmim.gds && test -f build/gds/plate_probe_cmim.gds
+	signoff extract build/plate_probe/plate_probe_rfcmim.toml plate_probe_rfcmim
+	signoff extract build/plate_probe/plate_probe_cmim.toml plate_probe_cmim
+	$(PYTHON) -m layout.wiring build/extracted/plate_probe_rfcmim.spice
+	$(PYTHON) -m layout.wiring build/extracted/plate_probe_cmim.spice
+	$(PYTHON) -m layout.wiring --plates build/plate_probe/plate_probe_rfcmim.sp
 
 pictures: gds
 	$(LAYOUT_PYTHON) layout/picture.py build/gds/output_stage.gds doc/layout_output_stage.png
