@@ -299,7 +299,8 @@ def plate_group(name, keys, devices, drawn, path):
     value, shapes = plate_inductance(members, drawn, path)
     names = [device["name"] for device in members]
     names = " and ".join(names) if len(names) < 3 else f"{names[0]} to {names[-1]}"
-    return value, f"{names}, {shapes} between {' and '.join(nodes)}, lplate + 2 lfeed each, in parallel"
+    sum_up = "lplate + 2 lfeed each, in parallel" if len(members) > 1 else "lplate + 2 lfeed"
+    return value, f"{names}, {shapes} between {' and '.join(nodes)}, {sum_up}"
 
 
 def legacy_group(cell, label, nodes, devices, drawn, path):
