@@ -109,6 +109,7 @@ def test_script_stops_when_a_cut_array_falls_below_its_rule(tmp_path, name):
 
     # every checked array, from a census run
     census = tmp_path / "census.json"
+    census.write_text("[]")
     code, output = klayout(tmp_path, copied(tmp_path, name, CENSUS), {"CUT_CENSUS": str(census)})
     assert gds.is_file(), output
     checked = json.loads(census.read_text())
