@@ -131,6 +131,25 @@ layout slip, `tests/faults/dn_drain_via_missing.patch`, leaves the D_N
 drains off the pad rail and is caught by LVS. `make pictures` draws the two
 pictures from the GDS (`layout/picture.py`).
 
+Every strap that a layout script records with `d.strap()`, and every group
+of MIM plates whose feeds name a param (`d.feed(device, wfeed, param=...)`),
+becomes a `.param` of `spice/straps.sp` when `make straps` runs after
+`make gds`. The generator fails on any of the following:
+
+- a strap segment shorter than a fifth of its width, which must be drawn and
+  recorded as strips side by side;
+- a plate group that is not all `cap_cmim` between the same two nodes;
+- a param that `spice/pa_driver.sp` never uses, or an `l_strap_*`, `l_ret_*`
+  or `l_c*` param that the top netlist uses but neither defines nor gets
+  from a drawing.
+
+A layout script stops and writes no GDS when a line or a cut array is below
+its current rule (`layout/rules.py`). `tests/test_layout_cuts.py` shows it on
+a copy of each script with one checked cut array drawn a cut short.
+`python3 -m layout.wiring build/extracted/CELL.spice` sums a block's
+extracted capacitance by net pair, and `make plate-probe` extracts one plate
+of each RF capacitor size alone (`doc/notes/mim-plates.md`).
+
 ## Pad protection
 
 The pad diodes are the drains of two-finger sg13_hv MOS units, 51 of
