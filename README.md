@@ -145,7 +145,7 @@ becomes a `.param` of `spice/straps.sp` when `make straps` runs after
 
 A layout script stops and writes no GDS when a line or a cut array is below
 its current rule (`layout/rules.py`). `tests/test_layout_cuts.py` shows it on
-a copy of each script with one checked cut array drawn below its rule.
+a copy of a layout script with one checked cut array drawn below its rule.
 `python3 -m layout.wiring build/extracted/CELL.spice` sums a block's
 extracted capacitance by net pair, and `make plate-probe` extracts one plate
 of each RF capacitor size alone (`doc/notes/mim-plates.md`).
