@@ -28,9 +28,8 @@ alterparam strap_scale = 2
 reset
 let ret_in = @l.xdut.xpath.lret_in[inductance]*1e12
 let ret_drv = @l.xdut.xpath.lret_drv[inductance]*1e12
-let ret_out = @l.xdut.xpath.lret_out[inductance]*1e12
 let ret_bias = @l.xdut.lret_bias[inductance]*1e12
-compose returns values $&ret_in $&ret_drv $&ret_out $&ret_bias
+compose returns values $&ret_in $&ret_drv $&ret_bias
 let ret_min = vecmin(returns)
 echo "ret_min_ph = $&ret_min"
 

@@ -24,10 +24,18 @@ THICKNESS_UM = {
 
 # DRAWN STRAPS AND PLATES
 STRAPS = {
-    "output_stage": ("l_strap_emit", "l_strap_byp", "l_strap_dec", "l_ret_out"),
+    "output_stage": ("l_strap_emit", "l_ret_out", "l_strap_coll", "l_strap_series", "l_strap_pad",
+                     "l_strap_byp_west", "l_strap_byp_east", "l_strap_dec"),
     "pad_protection": ("l_strap_esd_dec", "l_strap_tank"),
 }
-PLATES = {"l_cn": ("pad_protection", "C_N", ("pad", "tank"))}  # cap_cmim between these ports
+PLATES = {  # cap_cmim between these nodes
+    "l_cbyp_west": ("output_stage", "cascode-base bypass, west column", ("cbb", "byp_west")),
+    "l_cbyp_east": ("output_stage", "cascode-base bypass, east column", ("cbb", "byp_east")),
+    "l_cs": ("output_stage", "series cap", ("series", "pad")),
+    "l_ctrap": ("output_stage", "trap cap", ("trap", "vss")),
+    "l_cdec": ("output_stage", "output decoupling", ("vcc", "dec_damp")),
+    "l_cn": ("pad_protection", "C_N", ("pad", "tank")),
+}
 ORDER = [name for cell in STRAPS for name in STRAPS[cell]] + list(PLATES)
 
 # FEED FORMULA RANGE

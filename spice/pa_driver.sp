@@ -27,13 +27,14 @@
 * and return in the sparam_straps and supply_step testbenches to cover the
 * low side.
 *
-* C_N's cap_cmim plates of side l, w on feeds of width wfeed get the kit's
+* Every cap_cmim plate group of side l, w on feeds of width wfeed gets the kit's
 * cap_rfcmim formulas (capacitors_mod.lib), one feed on each plate, in pH
 * with lengths in um:
 *   lplate = 0.353158*l + 0.485684*l/w
 *   lfeed = 6.03468 + 0.0814268*w - 0.821243*ln(wfeed)/ln(1.55)
-* and l_cn is the plates' lplate + 2*lfeed in parallel. Like the kit's own
-* cap_rfcmim plates, it is not doubled with the straps.
+* and each group's value (l_cn, l_cs, l_ctrap, l_cbyp_west, l_cbyp_east,
+* l_cdec) is its plates' lplate + 2*lfeed in parallel. Like the kit's own
+* cap_rfcmim plates, these are not doubled with the straps.
 .param strap_scale = 1
 .include straps.sp
 
@@ -58,27 +59,40 @@ Cw_tank tank vss 3f
 .subckt signal_path rfin pad vb_driver vb_output vb_cascode vcc vss
 
 * SIGNAL PATH
+* Each drawn segment between the cascode and an off-core inductor or the pad
+* is a strap, and each plate group's plate and feed inductance sits at the
+* port where the group lands.
 xin rfin b1 gnd_in input_match
 xdrv b1 dout vb_driver vcc gnd_drv driver_stage
-xout dout coll series trap pad vb_output vb_cascode vcc gnd_out emit byp dec output_stage
-XLout coll vcc inductor_q12 l={l_out}
-XLseries coll series inductor_q12 l={l_series}
-XLtrap coll trap inductor_q12 l={l_trap}
+xout dout coll series trap pad_out vb_output vb_cascode vcc gnd_out emit byp_west byp_east dec output_stage
+Lstrap_coll coll coll_port {strap_scale*l_strap_coll}
+XLout coll_port vcc inductor_q12 l={l_out}
+XLseries coll_port series_in inductor_q12 l={l_series}
+Lstrap_series series_in series_feed {strap_scale*l_strap_series}
+Lcs series_feed series {l_cs}                  ; XCs's plate and feed
+Lstrap_pad pad_out pad {strap_scale*l_strap_pad}
+XLtrap coll_port trap_in inductor_q12 l={l_trap}
+Lctrap trap_in trap {l_ctrap}                  ; XCtrap's plate and feed
 
-* OUTPUT STAGE STRAPS
-* L_out's decoupling and the cascode-base bypass return to the pad ground.
-* With the decoupling on the CE emitter bar, only the load's share of the
-* collector current crossed the stage return, and K fell to 0.37 at
-* fast_cold once the pad diodes stopped absorbing power. On the pad ground
-* the whole collector current degenerates the CE, which costs about 0.2 dB.
-Lstrap_emit emit gnd_out {strap_scale*l_strap_emit}
-Lstrap_byp byp vss {strap_scale*l_strap_byp}
-Lstrap_dec dec vss {strap_scale*l_strap_dec}
+* OUTPUT STAGE GROUND
+* The CE emitter sheet and the block's ground (plane, ring, plate bottoms to
+* substrate, Magic's substrate node) are separate nets in the drawing and meet
+* only at the pad ground, each on its own strap. The wiring's capacitance to
+* the plane thus returns through the ring's edge strip, not through the CE's
+* emitter sheet. The bypass and the decoupling return to the block ground
+* beside their ports.
+Lstrap_emit emit vss {strap_scale*l_strap_emit}
+Lret_out gnd_out vss {strap_scale*l_ret_out}
+Lcbyp_west byp_west byp_west_plate {l_cbyp_west}
+Lstrap_byp_west byp_west_plate gnd_out {strap_scale*l_strap_byp_west}
+Lcbyp_east byp_east byp_east_plate {l_cbyp_east}
+Lstrap_byp_east byp_east_plate gnd_out {strap_scale*l_strap_byp_east}
+Lcdec dec dec_plate {l_cdec}
+Lstrap_dec dec_plate gnd_out {strap_scale*l_strap_dec}
 
 * STAGE RETURNS
 Lret_in gnd_in vss {strap_scale*l_ret_in}
 Lret_drv gnd_drv vss {strap_scale*l_ret_drv}
-Lret_out gnd_out vss {strap_scale*l_ret_out}
 
 * PAD PROTECTION
 xnet pad vcc vss pad_network
@@ -86,8 +100,6 @@ xnet pad vcc vss pad_network
 * WIRE ESTIMATES
 Cw_b1 b1 gnd_in 5f
 Cw_dout dout gnd_drv 10f
-Cw_coll coll gnd_out 15f
-Cw_series series gnd_out 5f
 .ends signal_path
 
 .subckt pa_driver rfin pad iref vcc vss
