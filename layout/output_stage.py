@@ -7,9 +7,10 @@ import pya  # noqa: E402
 from draw import Drawing  # noqa: E402
 from rules import carries, cuts  # noqa: E402
 
-# The pad ground lies south of the cell, across the edge y = 0, where the CE
-# emitter sheet and the ground ring land side by side. L_out, L_series and
-# L_trap lie north of the collector bar, and the pad north-east of it.
+# The cell sits in a notch of the driver's pad ground, which meets it along the
+# west, south and east edges. The CE emitter sheet lands on it at the south
+# edge, and the ground ring along all three. L_out, L_series and L_trap lie
+# north of the collector bar, and the pad north-east of it.
 d = Drawing("output_stage")
 
 UNIT_MA = 1.5   # collector current of each CE and CB unit
@@ -173,32 +174,32 @@ d.strap("l_strap_coll", "collector bar from the middle of each half to the coll 
 
 # GROUND RING AND PLANE
 # A Metal1 and Metal2 plane under the plates, stitched by via fences to the
-# TopMetal2 side strips of the ring, which reach the TopMetal1 strip along the
-# pad-ground edge. That strip is the plane's own strap to the pad ground; it
-# passes under the emitter sheet without a cut.
+# TopMetal2 side strips of the ring, and a TopMetal1 strip along the south
+# edge that passes under the emitter sheet without a cut. The ring meets the
+# pad ground across its own width on all three edges: that is the plane's own
+# strap, apart from the emitter sheet.
 NORTH = 125.0
 RING = 5.0
-south_strip = (0.0, 0.0, block_east, 4.0)
 ground = []
 d.box("Metal1", 0.0, 0.0, block_east, 3.9)
 d.box("Metal2", 0.0, 0.0, block_east, 3.9)
 tie(0.5, 2.0, block_east - 0.5, 3.7)
 fence = d.stack("Metal1", "TopMetal1", 0.0, 0.2, block_east, 3.7)
 cuts("TopVia1", fence, STAGE_MA, what="ground strip fence")
-d.port("TopMetal1", "vss", *south_strip)
+d.port("TopMetal1", "vss", 0.0, 0.0, block_east, 4.0)
 for west, east in ((0.0, RING), (block_east - RING, block_east)):
-    d.box("TopMetal2", west, 0.0, east, NORTH)
+    d.port("TopMetal2", "vss", west, 0.0, east, NORTH)
     cuts("TopVia2", d.vias("TopVia2", west, 0.0, east, 4.0), 4.0, what="ring corner")
     for layer in ("Metal1", "Metal2"):
         d.box(layer, west, 38.0, east, NORTH)
     ground.append((west, 38.0, east, NORTH))
     for y in range(40, 120, 12):
         d.stack("Metal1", "TopMetal2", west, y, east, y + 5.0)
-# Side strips reach the edge strip at both corners; the strip is far wider than
-# its length, so it is taken as strips of five times its length.
-strip_parts = int(block_east / (5 * 4.0)) + 1
-d.strap("l_ret_out", "ground ring's TopMetal1 strip along the pad-ground edge, from the ring to the vss port",
-        [("TopMetal1", 4.0, block_east / strip_parts, strip_parts)])
+# Taken on the two side strips alone, each as strips five times as wide as the
+# ring, so the record reads high by the south strip in parallel.
+side_parts = int(NORTH / (5 * RING))
+d.strap("l_ret_out", "ground ring across its width to the pad ground on the west and east edges",
+        [("TopMetal2", RING, NORTH / side_parts, side_parts)], 2)
 
 # BYPASS COLUMNS
 # Three plates above each end of the array. The top plates meet that end's

@@ -200,11 +200,15 @@ def read_strap(entry, path):
         if layer not in THICKNESS_UM:
             raise StrapError(f"{where}: unknown layer {layer!r} (known: {', '.join(THICKNESS_UM)})")
         length, width = positive(segment, "length_um", where), positive(segment, "width_um", where)
+        strips = segment.get("strips", 1)
+        if isinstance(strips, bool) or not isinstance(strips, int) or strips < 1:
+            raise StrapError(f"{where}: strips must be a whole number of at least 1, got {strips!r}")
         if length < SHORT_RATIO * width:
             print(f"note: {name} has a {layer} segment {length:g} um long and {width:g} um wide, "
                   "where the bar formula reads high", file=sys.stderr)
-        pieces.append((layer, length, width))
-    value = strap([(length * 1e-6, width * 1e-6, THICKNESS_UM[layer] * 1e-6) for layer, length, width in pieces], parallel)
+        pieces.append((layer, length, width, strips))
+    value = sum(bar(length * 1e-6, width * 1e-6, THICKNESS_UM[layer] * 1e-6) / strips
+                for layer, length, width, strips in pieces) / parallel
     about = entry.get("about", "")
     if not isinstance(about, str):
         raise StrapError(f"{where}: about must be text")
@@ -212,7 +216,8 @@ def read_strap(entry, path):
 
 
 def describe(about, pieces, parallel):
-    shapes = ", ".join(f"{layer} {length:g} by {width:g} um" for layer, length, width in pieces)
+    shapes = ", ".join(f"{layer} {length:g} by {width:g} um" + (f" in {strips} strips side by side" if strips > 1 else "")
+                       for layer, length, width, strips in pieces)
     if len(pieces) > 1:
         shapes += " in series"
     if parallel > 1:
