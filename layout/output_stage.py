@@ -92,12 +92,16 @@ d.port("Metal2", "in", IN_END[0], in_bar[0], IN_END[1], in_bar[1])
 d.port("Metal1", "vb", VB_END[0], vb_bar[0], VB_END[1], vb_bar[1])
 
 # CE EMITTERS
-# Every emitter rises on its own stack to the TopMetal2 emitter sheet, which
-# runs straight south over the ballasts to the emit port on the pad-ground
-# edge. The sheet meets the ground ring only at the pad ground, beside the
-# ring's own strap, so that the wiring's capacitance to the plane stays out of
-# the CE's return.
-emit_sheet = (array_west - 2.7, 0.0, array_east + 2.7, y_ce + 2.2)
+# Every emitter rises on its own stack to the TopMetal2 emitter sheet over
+# the CE row, and a neck from the middle of the sheet takes it south to the
+# emit port on the pad-ground edge. The sheet meets the ground ring only at
+# the pad ground, so that the wiring's capacitance to the plane stays out of
+# the CE's return. The sheet's halves and the neck are the CE's degeneration:
+# a sheet landing on the edge along its whole width gave under 1 pH and 6 dB
+# more gain, which drove the CB past its stress rows.
+NECK = 14.0
+emit_sheet = (array_west - 2.7, y_ce - 5.0, array_east + 2.7, y_ce + 2.2)
+neck = (middle - NECK / 2, 0.0, middle + NECK / 2, emit_sheet[1])
 for centre in active:
     pad = (centre - 0.925, y_ce - 0.785, centre + 0.925, y_ce + 0.77)
     for cut, upper in (("Via2", "Metal3"), ("Via3", "Metal4"), ("Via4", "Metal5")):
@@ -107,14 +111,16 @@ for centre in active:
     cuts("TopVia1", d.vias("TopVia1", centre - 1.1, y_ce - 1.1, centre + 1.1, y_ce + 0.2), UNIT_MA, what="CE emitter")
     cuts("TopVia2", d.vias("TopVia2", centre - 1.1, y_ce + 0.3, centre + 1.1, y_ce + 2.2), UNIT_MA, what="CE emitter")
 d.box("TopMetal2", *emit_sheet)
-emit_width = active[-1] - active[0] + 2.2
-carries("TopMetal2", emit_width, STAGE_MA, what="CE emitter sheet")
-d.port("TopMetal2", "emit", active[0] - 1.1, 0.0, active[-1] + 1.1, 1.5)
-# The current leaves each TopVia2 landing and runs south to the edge: two strips
-# of half the span each, since the sheet is far wider than long.
-emit_length = y_ce + 0.3
-d.strap("l_strap_emit", "CE emitter sheet from the TopVia2 landings south to the emit port",
-        [("TopMetal2", emit_length, emit_width / 2, 2)])
+d.box("TopMetal2", *neck)
+sheet_height = emit_sheet[3] - emit_sheet[1]
+carries("TopMetal2", sheet_height, STAGE_MA / 2, what="CE emitter sheet")
+carries("TopMetal2", NECK, STAGE_MA, what="CE emitter neck")
+d.port("TopMetal2", "emit", *neck[:3], 1.5)
+# Each half of the sheet collects its current evenly, so it is taken at half
+# its length; each half's current then runs down its own half of the neck.
+half_sheet = middle - (active[0] - 1.1)
+d.strap("l_strap_emit", "CE emitter sheet from the middle of each half to the neck, and the neck to the emit port",
+        [("TopMetal2", half_sheet / 2, sheet_height), ("TopMetal2", neck[3], NECK / 2)], 2)
 
 # MID NODE
 # CE collector to CB emitter on Metal2, over the CB base; a Metal1 line joins
