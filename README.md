@@ -110,23 +110,23 @@ with `--schematic`.
 
 | block | area | extracted wiring | own row | schematic | extracted |
 |---|---|---|---|---|---|
-| output stage, 443 by 114 um | 50,326 um2 | 993 fF | cascode S21 into 50 ohm, at least 4.0 dB | 5.52 dB at slow_hot | 1.03 dB at slow_cold, 1.15 dB at slow_hot, up to 6.15 dB |
+| output stage, 181.4 by 125 um | 22,675 um2 | 668 fF | cascode S21 into 50 ohm with its straps and plates, at least 4.0 dB | | 4.12 dB at slow_hot and slow_cold, up to 7.97 dB |
 | pad protection, 206 by 68 um | 14,001 um2 | 344 fF | network loss, at most 2.5 dB | 2.04 to 2.20 dB | 5.54 to 6.06 dB |
 
 ![output stage layout](doc/layout_output_stage.png)
 
 ![pad protection layout](doc/layout_pad_protection.png)
 
-Both rows miss on the drawing, so neither block has its layout key in
-`signoff/pa_driver.toml` yet, the whole driver is still simulated on their
-schematics with the floor-plan strap estimates of `spice/straps.sp`, and no
-row of the specification has an extracted figure. With the drawn output
-stage the driver's K falls below 1, because the wiring's capacitance to the
-block ground returns through the CE's own return
-(`doc/notes/output-stage-floor-plan.md`), and the pad
-protection's drain metal adds about 150 fF to a tank tuned for about 200 fF
-(`doc/notes/pad-drain-wiring.md`). `python3 -m layout.straps --check` prints
-the drawn strap inductances beside the committed estimates. The planted
+The output stage's row holds on the drawing, and the block has its layout
+key in `signoff/pa_driver.toml`: the whole driver is simulated with the
+extracted output stage and its drawn straps and plates, and every
+S-parameter row holds with it (`doc/notes/output-stage-floor-plan.md`). The
+CB's stress rows under drive are missed with the drawn block. The pad
+protection's row misses on the drawing, so the driver keeps its schematic:
+its drain metal adds about 150 fF to a tank tuned for about 200 fF
+(`doc/notes/pad-drain-wiring.md`). `spice/straps.sp` is generated from both
+drawings (`make straps`), and `python3 -m layout.straps --check` prints the
+drawn strap inductances beside the committed ones. The planted
 layout slip, `tests/faults/dn_drain_via_missing.patch`, leaves the D_N
 drains off the pad rail and is caught by LVS. `make pictures` draws the two
 pictures from the GDS (`layout/picture.py`).
@@ -203,7 +203,7 @@ over a window five times longer.
 |---|---|---|---|
 | input match | `spice/input_match.sp` | `rfin base vss` | shunt L, series cap_rfcmim, 85 ohm rppd across the shunt L |
 | driver | `spice/driver_stage.sp` | `base out vb vcc vss` | 4 unit npn13G2 at 1.5 mA, emitter L, collector L and rppd drop, cap_rfcmim decoupling and interstage cap |
-| output stage | `spice/output_stage.sp` | `in coll series trap pad vb vbc vcc vss emit byp dec` | 20 CE and 20 CB units, CB base bypass, 107 ohm across L_out, 3 pF series cap and 19 fF pad arm of the output pi, second-harmonic trap cap, damped VCC decoupling, all cap_rfcmim |
+| output stage | `spice/output_stage.sp` | `in coll series trap pad vb vbc vcc vss emit byp_west byp_east dec` | 20 CE and 20 CB units, CB base bypass in two columns, 107 ohm across L_out, 0.26 pF series cap, second-harmonic trap cap, damped VCC decoupling, all cap_cmim |
 | bias mirror | `spice/bias_mirror.sp` | `iref vb_driver vb_output vb_cascode vcc vss` | lv PMOS pre-mirror, three reference units, lv NMOS beta helper fed from the CB stack, scaled rppd feeds, CB stack of a Vbe multiplier on rppd, rsil and rhigh |
 | pad protection | `spice/pad_protection.sp` | `pad tank vcc vss dec` | D_P and D_N as drains of 51 and 105 two-finger hv MOS units, C_N in twelve cap_cmim plates, C_C, rppd pad divider, cap_rfcmim VCC decoupling |
 
