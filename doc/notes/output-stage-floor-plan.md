@@ -95,8 +95,11 @@ slow_hot at worst, K 4.02 at fast_cold at least, and 3.46 with every strap
 doubled. The block's own row reads 4.12 dB at slow_hot and slow_cold against
 4.0 dB.
 
-The CB's stress rows under drive are missed: at the compression bench's
-strongest drive the CB's peak Vce is 2.27 V at fast_cold and its least
-collector-base voltage -0.28 V at fast_cold and -0.27 V at slow_hot. The
+The compression bench (`signoff sim signoff/pa_driver.toml compression
+--samples 0`, extracted, each corner) gives OP1dB 4.78 dBm at slow_hot and
+4.85 dBm at slow_cold (6.65 to 7.53 dBm at the other corners). The CB's
+stress rows under drive are missed: at the strongest drive the CB's peak Vce
+is 2.27 V at fast_cold and 2.08 V at fast_hot (2.00 V at tt), and its least
+collector-base voltage is -0.17 to -0.29 V at every corner. The
 three attempts are in `doc/notes/output-stage-cb-stress-attempt-1-degeneration.md`,
 `-2-pad-arm.md` and `-3-load-and-feed.md`.
