@@ -1,9 +1,12 @@
-hbm: 2 kV human-body-model discharge into the pad of the whole driver, PD and NS
+hbm: human-body-model discharges into the pad of the whole driver, PD and NS, at 0.25, 0.5, 1 and 2 kV
 .include ../spice/pa_driver.sp
-.options method=gear reltol=1e-4
+* reltol 1e-3 gives the same peaks as 1e-4 to within 0.1 mV on the extracted
+* block at tt, in a third of the time.
+.options method=gear reltol=1e-3
+.param hbm_kv = 2
 
 * PD, PAD POSITIVE TO GROUNDED VCC
-Chbm_pd src_pd 0 100p ic=2000
+Chbm_pd src_pd 0 100p ic={1000*hbm_kv}
 Rhbm_pd src_pd rise_pd 1.5k
 Lhbm_pd rise_pd sense_pd 1.36u        ; 2 ns rise into a short
 Vsense_pd sense_pd pad_pd 0
@@ -14,7 +17,7 @@ Rin_pd rfin_pd 0 10meg
 Rref_pd iref_pd 0 10meg
 
 * NS, PAD NEGATIVE TO GROUNDED VSS
-Chbm_ns src_ns 0 100p ic=-2000
+Chbm_ns src_ns 0 100p ic={-1000*hbm_kv}
 Rhbm_ns src_ns rise_ns 1.5k
 Lhbm_ns rise_ns sense_ns 1.36u
 Vsense_ns sense_ns pad_ns 0
@@ -27,18 +30,72 @@ Rref_ns iref_ns 0 10meg
 .control
 set num_threads=1
 
-* The diode currents are the instances' own terminal currents ide and ise.
-* The sg13_hv OSDI cards report them in the model's source and drain order,
-* which swaps with the sign of Vds, and the pad terminal of a conducting diode
-* carries the larger of the two, so both are saved.
+* The diode currents are read from the rail sense sources of pad_network,
+* outside the drawn block: in PD, D_P carries the current out of the block's
+* vcc port, and in NS, D_N carries it in at the vss port. Each also carries
+* the few fF of C_C, the divider and the wiring, which is small beside a
+* diode's discharge current.
 save pad_pd pad_ns vcc_pd vss_pd vcc_ns vss_ns vsense_pd#branch vsense_ns#branch
+save v.xpd.xpath.xnet.vrail_vcc#branch v.xpd.xpath.xnet.vrail_vss#branch
+save v.xns.xpath.xnet.vrail_vcc#branch v.xns.xpath.xnet.vrail_vss#branch
 save xpd.xpath.xnet.tank xns.xpath.xnet.tank
 save xpd.xpath.coll xns.xpath.coll xpd.xpath.xout.mid xns.xpath.xout.mid
-save @n.xpd.xpath.xnet.xesd.xdp.nsg13_hv_pmos[ide] @n.xpd.xpath.xnet.xesd.xdp.nsg13_hv_pmos[ise]
-save @n.xpd.xpath.xnet.xesd.xdn.nsg13_hv_nmos[ide] @n.xpd.xpath.xnet.xesd.xdn.nsg13_hv_nmos[ise]
-save @n.xns.xpath.xnet.xesd.xdp.nsg13_hv_pmos[ide] @n.xns.xpath.xnet.xesd.xdp.nsg13_hv_pmos[ise]
-save @n.xns.xpath.xnet.xesd.xdn.nsg13_hv_nmos[ide] @n.xns.xpath.xnet.xesd.xdn.nsg13_hv_nmos[ise]
-tran 20p 60n uic
+
+* LOWER LEVELS
+* The peaks come within the 2 ns rise and the first nanoseconds of the decay,
+* so each lower level runs a 6 ns window.
+alterparam hbm_kv = 0.25
+reset
+tran 40p 6n uic
+let peak = vecmax(v(pad_pd))
+echo "pd_peak_v_0p25kv = $&peak"
+let peak = -vecmin(v(pad_ns))
+echo "ns_peak_v_0p25kv = $&peak"
+let stress = vecmax(abs(v(pad_pd) - v(vcc_pd)))
+echo "pd_dp_vgd_v_0p25kv = $&stress"
+let stress = vecmax(abs(v(pad_pd) - v(vss_pd)))
+echo "pd_dn_vgd_v_0p25kv = $&stress"
+let stress = vecmax(abs(v(pad_ns) - v(vcc_ns)))
+echo "ns_dp_vgd_v_0p25kv = $&stress"
+let stress = vecmax(abs(v(pad_ns) - v(vss_ns)))
+echo "ns_dn_vgd_v_0p25kv = $&stress"
+
+alterparam hbm_kv = 0.5
+reset
+tran 40p 6n uic
+let peak = vecmax(v(pad_pd))
+echo "pd_peak_v_0p5kv = $&peak"
+let peak = -vecmin(v(pad_ns))
+echo "ns_peak_v_0p5kv = $&peak"
+let stress = vecmax(abs(v(pad_pd) - v(vcc_pd)))
+echo "pd_dp_vgd_v_0p5kv = $&stress"
+let stress = vecmax(abs(v(pad_pd) - v(vss_pd)))
+echo "pd_dn_vgd_v_0p5kv = $&stress"
+let stress = vecmax(abs(v(pad_ns) - v(vcc_ns)))
+echo "ns_dp_vgd_v_0p5kv = $&stress"
+let stress = vecmax(abs(v(pad_ns) - v(vss_ns)))
+echo "ns_dn_vgd_v_0p5kv = $&stress"
+
+alterparam hbm_kv = 1
+reset
+tran 40p 6n uic
+let peak = vecmax(v(pad_pd))
+echo "pd_peak_v_1kv = $&peak"
+let peak = -vecmin(v(pad_ns))
+echo "ns_peak_v_1kv = $&peak"
+let stress = vecmax(abs(v(pad_pd) - v(vcc_pd)))
+echo "pd_dp_vgd_v_1kv = $&stress"
+let stress = vecmax(abs(v(pad_pd) - v(vss_pd)))
+echo "pd_dn_vgd_v_1kv = $&stress"
+let stress = vecmax(abs(v(pad_ns) - v(vcc_ns)))
+echo "ns_dp_vgd_v_1kv = $&stress"
+let stress = vecmax(abs(v(pad_ns) - v(vss_ns)))
+echo "ns_dn_vgd_v_1kv = $&stress"
+
+* 2 KV
+alterparam hbm_kv = 2
+reset
+tran 50p 12n uic
 linearize
 
 * PEAK PAD VOLTAGE
@@ -76,26 +133,18 @@ echo "ns_ron_ohm = $&slope"
 
 * DIODE CURRENT PER UM OF DRAIN WIDTH
 * Total drain width of each diode, from spice/pad_protection.sp
-let width_dp = 204    $ 51 units of 4 um
-let width_dn = 210    $ 105 units of 2 um
-let near = abs(@n.xpd.xpath.xnet.xesd.xdp.nsg13_hv_pmos[ide])
-let far = abs(@n.xpd.xpath.xnet.xesd.xdp.nsg13_hv_pmos[ise])
-let peak = vecmax(0.5*(near + far + abs(near - far)))
+let width_dp = 184    $ two rows of 46 fingers of 2 um
+let width_dn = 176    $ four rows of 22 fingers of 2 um
+let peak = vecmax(abs(v.xpd.xpath.xnet.vrail_vcc#branch))
 let density = 1e3*peak/width_dp
 echo "pd_dp_ma_per_um = $&density"
-let near = abs(@n.xpd.xpath.xnet.xesd.xdn.nsg13_hv_nmos[ide])
-let far = abs(@n.xpd.xpath.xnet.xesd.xdn.nsg13_hv_nmos[ise])
-let peak = vecmax(0.5*(near + far + abs(near - far)))
+let peak = vecmax(abs(v.xpd.xpath.xnet.vrail_vss#branch))
 let density = 1e3*peak/width_dn
 echo "pd_dn_ma_per_um = $&density"
-let near = abs(@n.xns.xpath.xnet.xesd.xdp.nsg13_hv_pmos[ide])
-let far = abs(@n.xns.xpath.xnet.xesd.xdp.nsg13_hv_pmos[ise])
-let peak = vecmax(0.5*(near + far + abs(near - far)))
+let peak = vecmax(abs(v.xns.xpath.xnet.vrail_vcc#branch))
 let density = 1e3*peak/width_dp
 echo "ns_dp_ma_per_um = $&density"
-let near = abs(@n.xns.xpath.xnet.xesd.xdn.nsg13_hv_nmos[ide])
-let far = abs(@n.xns.xpath.xnet.xesd.xdn.nsg13_hv_nmos[ise])
-let peak = vecmax(0.5*(near + far + abs(near - far)))
+let peak = vecmax(abs(v.xns.xpath.xnet.vrail_vss#branch))
 let density = 1e3*peak/width_dn
 echo "ns_dn_ma_per_um = $&density"
 
@@ -113,6 +162,16 @@ let stress = vecmax(abs(v(pad_ns) - v(vcc_ns)))
 echo "ns_dp_vgd_v = $&stress"
 let stress = vecmax(abs(v(pad_ns) - v(vss_ns)))
 echo "ns_dn_vgd_v = $&stress"
+echo "pd_peak_v_2kv = $&pd_peak"
+echo "ns_peak_v_2kv = $&ns_peak"
+let stress = vecmax(abs(v(pad_pd) - v(vcc_pd)))
+echo "pd_dp_vgd_v_2kv = $&stress"
+let stress = vecmax(abs(v(pad_pd) - v(vss_pd)))
+echo "pd_dn_vgd_v_2kv = $&stress"
+let stress = vecmax(abs(v(pad_ns) - v(vcc_ns)))
+echo "ns_dp_vgd_v_2kv = $&stress"
+let stress = vecmax(abs(v(pad_ns) - v(vss_ns)))
+echo "ns_dn_vgd_v_2kv = $&stress"
 
 * C_N AND C_SERIES
 * Both are MIM plates, whose breakdown the process specification gives as

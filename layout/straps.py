@@ -192,11 +192,15 @@ def read_strap(entry, path):
         if layer not in THICKNESS_UM:
             raise StrapError(f"{where}: unknown layer {layer!r} (known: {', '.join(THICKNESS_UM)})")
         length, width = positive(segment, "length_um", where), positive(segment, "width_um", where)
+        strips = segment.get("strips", 1)
+        if isinstance(strips, bool) or not isinstance(strips, int) or strips < 1:
+            raise StrapError(f"{where}: strips must be a whole number of at least 1, got {strips!r}")
         if length < SHORT_RATIO * width:
             print(f"note: {name} has a {layer} segment {length:g} um long and {width:g} um wide, "
                   "where the bar formula reads high", file=sys.stderr)
-        pieces.append((layer, length, width))
-    value = strap([(length * 1e-6, width * 1e-6, THICKNESS_UM[layer] * 1e-6) for layer, length, width in pieces], parallel)
+        pieces.append((layer, length, width, strips))
+    value = sum(bar(length * 1e-6, width * 1e-6, THICKNESS_UM[layer] * 1e-6) / strips
+                for layer, length, width, strips in pieces) / parallel
     about = entry.get("about", "")
     if not isinstance(about, str):
         raise StrapError(f"{where}: about must be text")
@@ -204,12 +208,29 @@ def read_strap(entry, path):
 
 
 def describe(about, pieces, parallel):
-    shapes = ", ".join(f"{layer} {length:g} by {width:g} um" for layer, length, width in pieces)
+    shapes = ", ".join(f"{layer} {length:g} by {width:g} um" + (f" in {strips} strips side by side" if strips > 1 else "")
+                       for layer, length, width, strips in pieces)
     if len(pieces) > 1:
         shapes += " in series"
     if parallel > 1:
         shapes += f", {parallel} in parallel"
     return f"{about}, {shapes}" if about else shapes
+
+
+def named_groups(feeds, devices, path):
+    """Plate params named by the feeds, other than those of PLATES, with the nodes their plates share."""
+    groups = {}
+    for entry in feeds:
+        param = entry.get("param") if isinstance(entry, dict) else None
+        if param is None or param in PLATES:
+            continue
+        device = devices.get(str(entry.get("device", "")).lower())
+        if device is None or device["model"] != "cap_cmim":
+            raise StrapError(f"{shown(path)}: {param} names {entry.get('device')!r}, which is no cap_cmim of the schematic")
+        nodes = tuple(sorted(n.lower() for n in device["nodes"]))
+        if groups.setdefault(param, nodes) != nodes:
+            raise StrapError(f"{shown(path)}: the plates of {param} do not share their nodes")
+    return groups
 
 
 def read_feeds(feeds, devices, path):
@@ -275,6 +296,10 @@ def compute(layout, schematics):
         for name, (plate_cell, label, nodes) in PLATES.items():
             if plate_cell == cell:
                 values[name] = plate_group(cell, label, nodes, devices, drawn, path)
+        for name, nodes in named_groups(feeds, devices, path).items():
+            if name in values:
+                raise StrapError(f"{shown(path)}: {name} given twice")
+            values[name] = plate_group(cell, name, nodes, devices, drawn, path)
     return values, records
 
 
@@ -285,7 +310,7 @@ def render(values, records):
     lines += [f"* and {source}" for source in sources[1:]]
     lines[-1] += "."
     lines += ["* Do not edit: draw the blocks and run make straps.", ""]
-    for name in ORDER:
+    for name in ORDER + sorted(set(values) - set(ORDER)):
         value, about = values[name]
         lines.append(f".param {name} = {value * 1e12:.4f}p ; {about}")
     return "\n".join(lines) + "\n"

@@ -5,7 +5,7 @@
 .include bias_mirror.sp
 .include pad_protection.sp
 
-.param l_n = 35p    ; L_N, with the tank strap and C_N's plates, for the least worst-corner network loss
+.param l_n = 27p    ; L_N, with the tank strap and C_N's plates, for the least worst-corner network loss on the extracted pad protection
 .param l_out = 42p  ; with the series inductor and the pad's capacitance, S22 centred at 60 GHz over the corners
 .param l_series = 40p ; series arm of the output pi
 .param l_trap = 60p   ; with XCtrap, the collector's short at the second harmonic
@@ -43,15 +43,19 @@
 .param l_ret_drv = 8p
 .param l_ret_bias = 10p
 
-* Pad protection with its straps, C_N's plate inductance, L_N and the pad.
+* Pad protection with its straps, plate inductances, L_N and the pad. The
+* block's supplies reach the rails through sense sources, which carry the
+* diodes' discharge currents to the hbm testbench.
 .subckt pad_network pad vcc vss
-xesd pad tank vcc vss dec pad_protection
-Lstrap_dec dec vss {strap_scale*l_strap_esd_dec}
+xesd pad tank vcc_esd vss_esd dec pad_protection
+Vrail_vcc vcc vcc_esd 0
+Vrail_vss vss vss_esd 0
+Lcesd_dec dec dec_plate {l_cesd_dec}       ; pad decoupling plates and feeds
+Lstrap_dec dec_plate vss {strap_scale*l_strap_esd_dec}
 Lstrap_tank tank tank_cn {strap_scale*l_strap_tank}
 Lcn tank_cn tank_ln {l_cn}                 ; C_N's plate and feed, in the tank branch
 XLn tank_ln vss inductor_q12 l={l_n}       ; tunes D_P, D_N, C_C and the pad
 Cpad pad vss 30f                           ; bond pad
-Cw_tank tank vss 3f
 .ends pad_network
 
 * Signal path from the input port to the pad, bias nodes as ports.

@@ -4,10 +4,17 @@
 * D_P, P+ DRAIN IN N-WELL
 * The kit card's own junction and bulk resistances set the forward drop and the
 * junction's series loss at 60 GHz, so no well resistor estimate is added here.
-XDp pad vcc vcc vcc sg13_hv_pmos w=4u l=0.4u ng=2 m=51  ; 63 fF, two 2 um fingers on one drain for the least 60 GHz loss per fF
+* One multi-finger device a drawn row, two rows facing each drain axis. The
+* size is the least that keeps a 0.25 kV discharge within 3.0 V at the pad
+* (extracted block), and the network then loses 2.18 dB at slow_hot.
+XDp1 pad vcc vcc vcc sg13_hv_pmos w=92u l=0.4u ng=46  ; 2 um fingers
+XDp2 pad vcc vcc vcc sg13_hv_pmos w=92u l=0.4u ng=46
 
 * D_N, N+ DRAIN IN P-SUBSTRATE
-XDn pad vss vss vss sg13_hv_nmos w=2u l=0.45u ng=2 m=105 ; 91 fF, two 1 um fingers, with D_P the largest pair within 2.2 dB at equal PD and NS peaks
+XDn1 pad vss vss vss sg13_hv_nmos w=44u l=0.45u ng=22 ; 2 um fingers, half the devices of 1 um for the same loss
+XDn2 pad vss vss vss sg13_hv_nmos w=44u l=0.45u ng=22
+XDn3 pad vss vss vss sg13_hv_nmos w=44u l=0.45u ng=22
+XDn4 pad vss vss vss sg13_hv_nmos w=44u l=0.45u ng=22
 
 * TANK CAPACITORS
 * C_N in twelve small plates, because the tank strap alone nearly resonates
@@ -32,12 +39,9 @@ XRbot pad vss vss rppd w=0.5u l=40u b=0
 
 * VCC DECOUPLING
 * Four small plates whose 0.5 pF series-resonates with the pad ground strap
-* near 75 GHz. A larger bank leaves D_P's return inductive at 60 GHz and
-* adds about 1.7 dB to the network loss. Two plates take 0.09 dB off the
-* network testbench only by floating D_P's well at 60 GHz, and the driver's S21
-* falls by 0.06 dB with them, so four are kept.
-XCdec1 vcc dec vss cap_rfcmim w=9.1u l=9.1u wfeed=7.9u
-XCdec2 vcc dec vss cap_rfcmim w=9.1u l=9.1u wfeed=7.9u
-XCdec3 vcc dec vss cap_rfcmim w=9.1u l=9.1u wfeed=7.9u
-XCdec4 vcc dec vss cap_rfcmim w=9.1u l=9.1u wfeed=7.9u
+* near 75 GHz. A larger bank leaves D_P's return inductive at 60 GHz.
+XCdec1 vcc dec cap_cmim w=9.1u l=9.1u
+XCdec2 vcc dec cap_cmim w=9.1u l=9.1u
+XCdec3 vcc dec cap_cmim w=9.1u l=9.1u
+XCdec4 vcc dec cap_cmim w=9.1u l=9.1u
 .ends pad_protection
