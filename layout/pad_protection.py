@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -6,7 +7,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import pya  # noqa: E402
 
 from draw import KIT_GDS, Drawing  # noqa: E402
-from rules import cuts  # noqa: E402
+from rules import MA_PER_CUT, cuts  # noqa: E402
 
 # The pad ground lies along the north edge: the decoupling returns and L_N's
 # far end land on it there. The bond pad lies south of the pad port.
@@ -25,7 +26,9 @@ KIT_CELLS = ("diodevdd_2kv", "diodevss_2kv")
 KIT_PEAK_MA = 2000 / 1.5
 KIT_TERMINALS = {"pad": {"Cont": 231, "Via1": 72}, "rail": {"Cont": 606, "Via1": 144}}
 KIT_TOTALS = {"Cont": 1079, "Via1": 216}
-UPPER_CUTS = {"Via2": 1.0, "Via3": 1.0, "Via4": 1.0, "TopVia1": 3.5, "TopVia2": 22.4}
+CUT_SIDE = {"Via1": 0.19, "Via2": 0.19, "Via3": 0.19, "Via4": 0.19, "TopVia1": 0.42, "TopVia2": 0.9}
+UPPER_CUTS = {cut: min((side / CUT_SIDE["Via1"]) ** 2, MA_PER_CUT[cut] / MA_PER_CUT["Via1"])
+              for cut, side in CUT_SIDE.items() if cut != "Via1"}
 HBM_KV = 0.25        # claimed level, from the hbm testbench (pad and gate-to-drain peaks within 3.0 V)
 PEAK_MA = HBM_KV * 1e6 / 1.5e3
 
@@ -75,6 +78,7 @@ M2_BUS = 0.25       # half width of a Metal2 drain bus
 BUS = 0.98          # half height of a rail bus
 ROW_END = 77.0
 SPINE = (32.0, 37.0)
+
 
 def rail_axes(first, params, fingers):
     pitch = 2 * (OFFSET + params["finger"] + params["gap"])
@@ -341,5 +345,7 @@ layout.port("TopMetal2", "dec", 0.0, TOP - 1.0, decap_end, TOP)
 layout.box("TopMetal2", SPINE[0], 0.0, SPINE[1], VSS_AXES[0])
 
 layout.write()
-for name, counts in (("D_N drain", dn_pad), ("D_N source and tap", dn_rail), ("D_P drain", dp_pad), ("D_P source and tap", dp_rail)):
-    print(name, ", ".join(f"{cut} {count}" for cut, count in counts.items()))
+print(f"discharge rule at {HBM_KV:g} kV, {PEAK_MA:.1f} mA: cuts drawn (least allowed)")
+for name, counts, table in (("D_N drain", dn_pad, PAD_RULE), ("D_N source and tap", dn_rail, RAIL_RULE),
+                            ("D_P drain", dp_pad, PAD_RULE), ("D_P source and tap", dp_rail, RAIL_RULE)):
+    print(f"  {name}:", ", ".join(f"{cut} {count} ({math.ceil(PEAK_MA / table[cut] - 1e-9)})" for cut, count in counts.items()))

@@ -1,8 +1,8 @@
-"""Size and split of the pad diodes along the network-loss limit, and network loss against HBM peak."""
+"""Network loss against HBM peak over the size of the drawn pad diodes, on the extracted block."""
 import argparse
-import math
 import re
 import shutil
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -10,254 +10,180 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-if __package__ in (None, ""):
-    sys.path.insert(0, str(ROOT))
-from sizing import kit  # noqa: E402
 
-FREQUENCY = 60e9
 LOSS_BUDGET_DB = 2.2
 NETWORK_ROW_DB = 2.5
 HBM_LIMIT_V = 3.0
+CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold", "fast_hot")
+L_N_COARSE_PH = np.arange(16.0, 72.01, 4.0)   # at tt
+L_N_FINE_STEP_PH = 1.0                          # two steps either side, every corner
 PARALLEL_RUNS = 2
 
-# name, (process, res, cap, hbt, temperature, VCC)
-CORNERS = list(kit.SIGNOFF_CORNERS.items())
+# Each scale keeps four D_N rows and two D_P rows and scales their fingers,
+# an even count each. The rows of the layout script stop at 50 pmos fingers.
+SCALES = (0.25, 0.5, 0.75, 1.0, 1.08)
 
-# L_N is retuned on a coarse grid, then around the coarse pick.
-L_N_COARSE_PH = np.arange(5.0, 150.01, 1.0)
-L_N_FINE_STEP_PH = 0.25
+# The smaller copies would stop at the cut rule of the claimed level, so each
+# copy draws with the rule taken at this level. The copies are not the product.
+COPY_RULE_KV = 0.1
 
-# SEARCH
-# The split is D_N units over D_P units. On each split the D_P count is
-# bisected to the largest size within the loss budget, and the split is then
-# bisected to equal PD and NS peaks.
-COUNT_P_RANGE = (5, 200)
-RATIO_RANGE = (1.0, 3.5)
-RATIO_TOLERANCE = 0.02
-SCALES = [0.25, 0.5, 0.75, 1.0, 1.25, 1.5, 1.75, 2.0, 2.5]
-
-DIODE = re.compile(r"^(XD[pn])(\s.*\bw=)([\d.]+)u(.*\bm=)(\d+)", re.MULTILINE)
-WIDTH = re.compile(r"^(let width_d[pn] = )\d+", re.MULTILINE)
+COPIED = ("layout", "spice", "benches", "signoff", "rf", "tests/faults", "Makefile")
+NMOS_ROW = re.compile(r"^NMOS_FINGERS = \(([\d, ]+)\)", re.MULTILINE)
+PMOS_ROW = re.compile(r"^PMOS_FINGERS = \(([\d, ]+)\)", re.MULTILINE)
+RULE = re.compile(r"^HBM_KV = [\d.]+", re.MULTILINE)
+DIODE = re.compile(r"^(XD[pn])(\d+) (\S+ \S+ \S+ \S+ \S+) w=([\d.]+)u (l=\S+) ng=(\d+)", re.MULTILINE)
+WIDTH = re.compile(r"^let (width_d[pn]) = [\d.]+", re.MULTILINE)
+FIGURE = re.compile(r"^\S+ (\S+)(?: l_n=(\S+)p)?: (.*)$", re.MULTILINE)
 
 
-def diode_units():
-    """Unit width in um and count of D_P and D_N in spice/pad_protection.sp."""
-    text = (ROOT / "spice" / "pad_protection.sp").read_text()
-    units = {match.group(1): (float(match.group(3)), int(match.group(5)))
-             for match in DIODE.finditer(text)}
-    if set(units) != {"XDp", "XDn"}:
-        raise RuntimeError("expected one XDp and one XDn line with w= and m=")
-    return units
+def rows(text, pattern):
+    match = pattern.search(text)
+    if not match:
+        raise RuntimeError(f"no {pattern.pattern} in layout/pad_protection.py")
+    return [int(value) for value in match.group(1).split(",") if value.strip()]
 
 
-def scaled_spice(count_p, count_n, workdir):
-    """Copy the leaves and the top netlist with the diode counts replaced."""
-    workdir.mkdir(parents=True, exist_ok=True)
-    for path in (ROOT / "spice").glob("*.sp"):
-        shutil.copy(path, workdir / path.name)
-    protection = (ROOT / "spice" / "pad_protection.sp").read_text()
-    counts = {"XDp": count_p, "XDn": count_n}
-    scaled = DIODE.sub(lambda match: "".join(match.group(1, 2, 3)) + "u"
-                       + match.group(4) + str(counts[match.group(1)]), protection)
-    (workdir / "pad_protection.sp").write_text(scaled)
-    return workdir / "pa_driver.sp"
+def even(value):
+    return max(2, 2 * round(value / 2))
 
 
-def loss_deck(top, corner, values):
-    *sections, vcc = corner[1]
-    sweep = " ".join(f"{value:g}p" for value in values)
-    return kit.section_header(*sections) + f"""
-.include {top}
-.include {top.parent / 'inductor_q12.sp'}
-Vsup vsrc 0 {vcc}
-Rsup vsrc vs1 0.2
-Lsup vs1 vcc 0.5n
-xnet pad vcc 0 pad_network
-Vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
-Cblk1 p1 pad 100p
-Cblk2 pad p2 100p
-Vp2 p2 0 dc 0 ac 0 portnum 2 z0 50
-.control
-set num_threads=1
-foreach value {sweep}
-  alterparam l_n = $value
-  reset
-  sp lin 1 {FREQUENCY:g} {FREQUENCY:g}
-  let loss = -db(s_2_1)
-  echo "loss $value $&loss"
-end
-.endc
-.end
-"""
+def scaled_copy(scale, workdir):
+    """A copy of the project's sources with the rows of every diode scaled, drawn and ready to extract."""
+    if workdir.exists():
+        shutil.rmtree(workdir)
+    workdir.mkdir(parents=True)
+    for name in COPIED:
+        source = ROOT / name
+        target = workdir / name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        if source.is_dir():
+            shutil.copytree(source, target, ignore=shutil.ignore_patterns("__pycache__"))
+        else:
+            shutil.copy(source, target)
+
+    script = (workdir / "layout" / "pad_protection.py").read_text()
+    nmos = [even(count * scale) for count in rows(script, NMOS_ROW)]
+    pmos = [even(count * scale) for count in rows(script, PMOS_ROW)]
+    script = NMOS_ROW.sub(f"NMOS_FINGERS = ({', '.join(map(str, nmos))})", script)
+    script = PMOS_ROW.sub(f"PMOS_FINGERS = ({', '.join(map(str, pmos))})", script)
+    script = RULE.sub(f"HBM_KV = {COPY_RULE_KV:g}", script)
+    (workdir / "layout" / "pad_protection.py").write_text(script)
+
+    schematic = (workdir / "spice" / "pad_protection.sp").read_text()
+    counts = {"XDn": iter(nmos), "XDp": iter(pmos)}
+    widths = {"width_dn": 0.0, "width_dp": 0.0}
+
+    def resize(match):
+        fingers = next(counts[match.group(1)])
+        finger = float(match.group(4)) / int(match.group(6))
+        widths["width_" + match.group(1)[1:].lower()] += finger * fingers
+        return f"{match.group(1)}{match.group(2)} {match.group(3)} w={finger * fingers:g}u {match.group(5)} ng={fingers}"
+
+    schematic = DIODE.sub(resize, schematic)
+    (workdir / "spice" / "pad_protection.sp").write_text(schematic)
+    bench = (workdir / "benches" / "hbm.sp").read_text()
+    bench = WIDTH.sub(lambda match: f"let {match.group(1)} = {widths[match.group(1)]:g}", bench)
+    (workdir / "benches" / "hbm.sp").write_text(bench)
+
+    run(["make", "-s", "gds-pad_protection"], workdir)
+    return nmos, pmos, widths
 
 
-def corner_losses(top, corner, values, workdir, name):
-    log = kit.run(loss_deck(top, corner, values), workdir, name)
-    losses = {}
-    for line in log.splitlines():
-        match = re.match(r"loss (\S+)p (\S+)", line)
-        if match:
-            losses[round(float(match.group(1)), 3)] = float(match.group(2))
-    if len(losses) != len(values):
-        raise RuntimeError(f"{workdir}: {len(losses)} of {len(values)} L_N points in the log")
-    return np.array([losses[round(value, 3)] for value in values])
+def run(command, workdir):
+    result = subprocess.run(command, cwd=workdir, text=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    (workdir / "sweep.log").open("a").write(f"$ {' '.join(command)}\n{result.stdout}\n")
+    return result.stdout
 
 
-def junction_ff(top, workdir):
-    """Drain capacitance of both diode banks at tt, 1 V reverse, 60 GHz."""
-    lines = [line for line in (top.parent / "pad_protection.sp").read_text().splitlines()
-             if DIODE.match(line)]
-    log = kit.run(kit.header("tt", 27) + f"""
-Vcc vcc 0 2
-Vpad pad 0 dc 1 ac 1
-Vss vss 0 0
-{chr(10).join(lines)}
-.control
-set num_threads=1
-ac lin 1 {FREQUENCY:g} {FREQUENCY:g}
-let total = imag(-i(vpad))/(2*3.14159265*{FREQUENCY:g})
-echo "total $&total"
-.endc
-.end
-""", workdir, "junction")
-    return float(re.search(r"^total (\S+)", log, re.MULTILINE).group(1)) * 1e15
+def figures(log, bench):
+    """Figures of each printed run, keyed by (corner, L_N in pH or None)."""
+    found = {}
+    for corner, l_n, values in FIGURE.findall(log):
+        pairs = dict(item.split("=", 1) for item in values.split(", ") if "=" in item)
+        found[(corner, float(l_n) if l_n else None)] = {key: float(value.split()[0]) for key, value in pairs.items()}
+    if not found:
+        raise RuntimeError(f"no {bench} figures in the log")
+    return found
 
 
-def hbm_figures(top, count_p, count_n, workdir):
-    """Run the product's hbm testbench on the scaled netlist at tt."""
-    units = diode_units()
-    widths = {"let width_dp = ": units["XDp"][0] * count_p, "let width_dn = ": units["XDn"][0] * count_n}
-    bench = (ROOT / "benches" / "hbm.sp").read_text().split("\n", 1)[1]
-    bench = WIDTH.sub(lambda match: match.group(1) + f"{widths[match.group(1)]:g}", bench)
-    bench = bench.replace("../spice/pa_driver.sp", str(top))
-    header = kit.header("tt", 27) + f"\n.include {top.parent / 'inductor_q12.sp'}\n"
-    log = kit.run(header + bench, workdir, "hbm")
-    figures = dict(re.findall(r"^(\w+) = (\S+)", log, re.MULTILINE))
-    return {name: float(value) for name, value in figures.items()}
+def wiring_ff(workdir):
+    run(["signoff", "extract", "signoff/pad_protection.toml", "pad_protection"], workdir)
+    text = (workdir / "build" / "extracted" / "pad_protection.spice").read_text()
+    total = 0.0
+    for first, second, value in re.findall(r"^C\S* (\S+) (\S+) (\S+)", text, re.MULTILINE):
+        if "pad" in (first, second) and {first, second} & {"vss", "vcc"}:
+            total += float(value)
+    return total * 1e15
 
 
-class Sweep:
-    """Memoised network loss and HBM peaks of each pair of diode counts."""
+def network_losses(workdir, corners, values):
+    """Loss of each corner (rows) at each L_N (columns), two corners at a time."""
+    text = ",".join(f"{value:g}p" for value in values)
 
-    def __init__(self, workdir, pool):
-        self.workdir = Path(workdir)
-        self.pool = pool
-        self.points = {}
+    def one(corner):
+        log = run(["signoff", "sim", "signoff/pad_protection.toml", "network", "--corner", corner,
+                   "--at", f"l_n={text}", "--out", f"build/sweep/{corner}"], workdir)
+        found = figures(log, "network")
+        return [found[(corner, float(value))]["loss_db"] for value in values]
 
-    def top(self, count_p, count_n):
-        return scaled_spice(count_p, count_n, self.workdir / f"p{count_p}_n{count_n}" / "spice")
+    with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+        return np.array(list(pool.map(one, corners)))
 
-    def loss(self, count_p, count_n):
-        key = (count_p, count_n)
-        if key in self.points:
-            return self.points[key]
-        top = self.top(count_p, count_n)
-        base = self.workdir / f"p{count_p}_n{count_n}"
 
-        coarse = np.array(list(self.pool.map(
-            lambda corner: corner_losses(top, corner, L_N_COARSE_PH, base / corner[0], "coarse"),
-            CORNERS)))
-        centre = L_N_COARSE_PH[int(np.argmin(coarse.max(axis=0)))]
-        values = np.arange(max(centre - 1.0, 1.0), centre + 1.0 + 1e-9, L_N_FINE_STEP_PH)
-        fine = np.array(list(self.pool.map(
-            lambda corner: corner_losses(top, corner, values, base / corner[0], "fine"), CORNERS)))
+def scale_point(scale, base):
+    workdir = base / f"scale_{scale:g}"
+    nmos, pmos, widths = scaled_copy(scale, workdir)
+    if not (workdir / "build" / "gds" / "pad_protection.gds").is_file():
+        raise RuntimeError(f"scale {scale:g}: no GDS, see {workdir / 'sweep.log'}")
+    wiring = wiring_ff(workdir)
+    coarse = network_losses(workdir, ("tt",), L_N_COARSE_PH)[0]
+    centre = L_N_COARSE_PH[int(np.argmin(coarse))]
+    fine = centre + L_N_FINE_STEP_PH * np.arange(-2, 3)
+    losses = network_losses(workdir, CORNERS, fine)
+    worst = losses.max(axis=0)
+    pick = int(np.argmin(worst))
+    l_n = fine[pick]
+    log = run(["signoff", "sim", "signoff/pa_driver.toml", "hbm", "--corner", "tt", "--at", f"l_n={l_n:g}p",
+               "--out", "build/sweep/hbm"], workdir)
+    hbm = figures(log, "hbm")[("tt", l_n)]
+    point = {"scale": scale, "nmos": nmos, "pmos": pmos, "width_dn": widths["width_dn"], "width_dp": widths["width_dp"],
+             "wiring_ff": wiring, "l_n_ph": l_n, "losses": losses[:, pick], "worst": worst[pick],
+             **{key: hbm[key] for key in ("pd_peak_v", "ns_peak_v", "pd_peak_v_0p25kv", "ns_peak_v_0p25kv")}}
+    print(row(point), flush=True)
+    return point
 
-        pick = int(np.argmin(fine.max(axis=0)))
-        point = {"count_p": count_p, "count_n": count_n, "l_n_ph": float(values[pick]),
-                 "losses": fine[:, pick], "worst": float(fine[:, pick].max())}
-        self.points[key] = point
-        print(f"  D_P {count_p:4d}  D_N {count_n:4d}  L_N {point['l_n_ph']:6.2f} pH  "
-              f"worst {point['worst']:.3f} dB", flush=True)
-        return point
 
-    def hbm(self, count_p, count_n):
-        point = self.loss(count_p, count_n)
-        if "pd_peak_v" not in point:
-            base = self.workdir / f"p{count_p}_n{count_n}"
-            top = self.top(count_p, count_n)
-            figures = self.pool.submit(hbm_figures, top, count_p, count_n, base / "hbm").result()
-            point.update(figures)
-            point["drain_ff"] = junction_ff(top, base / "cj")
-            print(f"  D_P {count_p:4d}  D_N {count_n:4d}  PD {point['pd_peak_v']:.2f} V  "
-                  f"NS {point['ns_peak_v']:.2f} V", flush=True)
-        return point
-
-    def largest(self, ratio):
-        """Largest D_P count, D_N in the given ratio, within the loss budget."""
-        low, high = COUNT_P_RANGE
-        if self.loss(low, round(ratio * low))["worst"] > LOSS_BUDGET_DB:
-            raise RuntimeError(f"ratio {ratio:.3f}: even {low} D_P units lose more than the budget")
-        if self.loss(high, round(ratio * high))["worst"] <= LOSS_BUDGET_DB:
-            raise RuntimeError(f"ratio {ratio:.3f}: {high} D_P units are still within the budget")
-        while high - low > 1:
-            middle = (low + high) // 2
-            if self.loss(middle, round(ratio * middle))["worst"] <= LOSS_BUDGET_DB:
-                low = middle
-            else:
-                high = middle
-        return self.hbm(low, round(ratio * low))
+HEADER = ("# scale  D_N_um  D_P_um  pad_fF  L_N_pH  " + " ".join(f"{corner:>9}" for corner in CORNERS)
+          + "   worst  PD_2kV  NS_2kV  PD_0p25  NS_0p25")
 
 
 def row(point):
-    return (f"{point['count_p']:5d} {point['count_n']:5d} {point['count_n'] / point['count_p']:6.3f} "
-            f"{point.get('drain_ff', math.nan):7.1f} {point['l_n_ph']:7.2f}  "
-            + " ".join(f"{value:9.3f}" for value in point["losses"])
-            + f" {point['worst']:7.3f} {point.get('pd_peak_v', math.nan):7.2f}"
-            f" {point.get('ns_peak_v', math.nan):7.2f}")
-
-
-HEADER = ("#  D_P   D_N  ratio  C_fF   L_N_pH  " + " ".join(f"{c[0]:>9}" for c in CORNERS)
-          + "   worst   PD_V    NS_V")
-
-
-def pick_split(sweep):
-    """Bisect the split along the budget contour to equal PD and NS peaks."""
-    low, high = RATIO_RANGE
-    low_point, high_point = sweep.largest(low), sweep.largest(high)
-    contour = [low_point, high_point]
-    for point, side in ((low_point, 1), (high_point, -1)):
-        if side * (point["pd_peak_v"] - point["ns_peak_v"]) > 0:
-            raise RuntimeError(f"PD and NS peaks do not cross between ratios {low} and {high}")
-    while high / low > 1 + RATIO_TOLERANCE:
-        middle = math.sqrt(low * high)
-        point = sweep.largest(middle)
-        contour.append(point)
-        if point["pd_peak_v"] < point["ns_peak_v"]:
-            low = middle
-        else:
-            high = middle
-    best = min(contour, key=lambda point: max(point["pd_peak_v"], point["ns_peak_v"]))
-    return best, sorted(contour, key=lambda point: point["count_n"] / point["count_p"])
-
-
-def tradeoff(sweep):
-    units = diode_units()
-    count_p, count_n = units["XDp"][1], units["XDn"][1]
-    return [sweep.hbm(max(1, round(scale * count_p)), max(1, round(scale * count_n)))
-            for scale in SCALES]
+    return (f"{point['scale']:7.2f} {point['width_dn']:7.0f} {point['width_dp']:7.0f} {point['wiring_ff']:7.1f} "
+            f"{point['l_n_ph']:7.1f}  " + " ".join(f"{value:9.3f}" for value in point["losses"])
+            + f" {point['worst']:7.3f} {point['pd_peak_v']:7.2f} {point['ns_peak_v']:7.2f}"
+            f" {point['pd_peak_v_0p25kv']:8.2f} {point['ns_peak_v_0p25kv']:8.2f}")
 
 
 def plot(table, out):
-    """Draw doc/diode_tradeoff.png, network loss against HBM peak, from the scale sweep table."""
+    """Draw the worst-corner loss against the 0.25 kV and 2 kV pad peaks from the sweep table."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    rows = np.loadtxt(table, comments="#", ndmin=2)
-    drain_ff, worst, pd_peak, ns_peak = rows[:, 3], rows[:, 10], rows[:, 11], rows[:, 12]
+    data = np.loadtxt(table, comments="#", ndmin=2)
+    if data.shape[1] != 15 or len(data) < 2:
+        raise RuntimeError(f"{table}: expected at least two rows of 15 columns")
+    scale, worst = data[:, 0], data[:, 10]
     figure, axis = plt.subplots(figsize=(6, 3.8), dpi=80)
-    axis.plot(pd_peak, worst, "o-", label="PD (pad to grounded VCC)")
-    axis.plot(ns_peak, worst, "s-", label="NS (pad to grounded VSS)")
-    for x, y, size in zip(np.maximum(pd_peak, ns_peak), worst, drain_ff):
-        axis.annotate(f"{size:.0f} fF", (x, y), textcoords="offset points", xytext=(4, -3), fontsize=7)
-    units = diode_units()
-    chosen = (rows[:, 0] == units["XDp"][1]) & (rows[:, 1] == units["XDn"][1])
-    axis.plot(np.concatenate([pd_peak[chosen], ns_peak[chosen]]), np.tile(worst[chosen], 2), "k*",
-              markersize=10, label="netlist size")
-    axis.axvline(HBM_LIMIT_V, color="black", linestyle=":", linewidth=1, label="HBM peak limit")
-    axis.axhline(LOSS_BUDGET_DB, color="grey", linestyle="--", linewidth=1, label="schematic loss budget")
+    for column, style, label in ((11, "o-", "2 kV, PD"), (12, "s-", "2 kV, NS"),
+                                 (13, "o--", "0.25 kV, PD"), (14, "s--", "0.25 kV, NS")):
+        axis.plot(data[:, column], worst, style, label=label)
+    for x, y, size in zip(data[:, 13], worst, scale):
+        axis.annotate(f"{size:g}x", (x, y), textcoords="offset points", xytext=(4, -3), fontsize=7)
+    axis.axvline(HBM_LIMIT_V, color="black", linestyle=":", linewidth=1, label="3.0 V rating")
+    axis.axhline(LOSS_BUDGET_DB, color="grey", linestyle="--", linewidth=1, label="loss aim")
     axis.axhline(NETWORK_ROW_DB, color="grey", linestyle=":", linewidth=1, label="network loss row")
-    axis.set_xlabel("2 kV HBM peak pad voltage at tt (V)")
+    axis.set_xlabel("HBM peak pad voltage at tt (V)")
     axis.set_ylabel("worst-corner network loss (dB)")
     axis.set_xlim(0, None)
     axis.set_ylim(0, None)
@@ -268,46 +194,28 @@ def plot(table, out):
     print(f"wrote {out}")
 
 
-def write_table(path, title, points, footer):
-    lines = [title, HEADER] + [row(point) for point in points] + footer
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text("\n".join(lines) + "\n")
-    print("\n".join(lines))
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--workdir", default=str(ROOT / "build" / "sizing" / "diode_scale"))
-    parser.add_argument("--table", default=str(ROOT / "build" / "sizing" / "diode_scale.txt"))
-    parser.add_argument("--tradeoff", default=str(ROOT / "build" / "sizing" / "diode_tradeoff.txt"))
-    parser.add_argument("--split", action="store_true",
-                        help="pick the size and split along the loss budget (the default)")
-    parser.add_argument("--scale", action="store_true",
-                        help="sweep the size at the split of spice/pad_protection.sp")
-    parser.add_argument("--plot", help="draw the scale sweep table as this PNG; makes doc/diode_tradeoff.png")
+    parser.add_argument("--table", default=str(ROOT / "build" / "sizing" / "diode_tradeoff.txt"))
+    parser.add_argument("--scale", action="store_true", help="draw, extract and simulate every scale")
+    parser.add_argument("--plot", help="draw the table as this PNG; makes doc/diode_tradeoff.png")
     args = parser.parse_args()
-    if not (args.split or args.scale or args.plot):
-        args.split = True
-
-    with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
-        sweep = Sweep(args.workdir, pool)
-        if args.split:
-            best, contour = pick_split(sweep)
-            write_table(args.table,
-                        f"# largest size within {LOSS_BUDGET_DB} dB at {FREQUENCY / 1e9:g} GHz on each split, "
-                        "L_N retuned, HBM at tt with the whole driver",
-                        contour,
-                        [f"# pick: D_P m={best['count_p']}, D_N m={best['count_n']}, "
-                         f"{best['drain_ff']:.0f} fF, L_N {best['l_n_ph']:g} pH, "
-                         f"worst {best['worst']:.2f} dB, PD {best['pd_peak_v']:.2f} V, "
-                         f"NS {best['ns_peak_v']:.2f} V"])
-        if args.scale:
-            write_table(args.tradeoff,
-                        "# scale sweep at the split of spice/pad_protection.sp, L_N retuned, "
-                        "HBM at tt with the whole driver", tradeoff(sweep), [])
+    if not (args.scale or args.plot):
+        parser.error("give --scale, --plot or both")
+    if args.scale:
+        base = Path(args.workdir)
+        base.mkdir(parents=True, exist_ok=True)
+        print(HEADER, flush=True)
+        points = [scale_point(scale, base) for scale in SCALES]
+        lines = ["# drawn rows scaled, extracted, L_N retuned for the least worst-corner loss, "
+                 "hbm at tt with the whole driver", HEADER] + [row(point) for point in points]
+        Path(args.table).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.table).write_text("\n".join(lines) + "\n")
     if args.plot:
-        plot(args.tradeoff, args.plot)
+        plot(args.table, args.plot)
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -12,8 +12,9 @@ alone with no inductor in its path. npn13G2 devices carry the gain, and a
 beta-helper mirror biases every stage from a 200 uA reference.
 
 The design is on transistors at every corner. The output stage and the pad
-protection are drawn, but the driver is still signed off on their schematics
-(see Layout).
+protection are drawn. The driver is simulated with the extracted pad
+protection and, until its drawing meets its rows, the output stage's
+schematic (see Layout).
 
 ```
  VCC (2.0 V) ---------------------------------+---------------+
@@ -111,65 +112,101 @@ with `--schematic`.
 | block | area | extracted wiring | own row | schematic | extracted |
 |---|---|---|---|---|---|
 | output stage, 443 by 114 um | 50,326 um2 | 993 fF | cascode S21 into 50 ohm, at least 4.0 dB | 5.52 dB at slow_hot | 1.03 dB at slow_cold, 1.15 dB at slow_hot, up to 6.15 dB |
-| pad protection, 206 by 68 um | 14,001 um2 | 344 fF | network loss, at most 2.5 dB | 2.04 to 2.20 dB | 5.54 to 6.06 dB |
+| pad protection, 206 by 68 um | 14,001 um2 | 249 fF, 62.9 fF of it on the pad | network loss, at most 2.5 dB | | 1.97 to 2.18 dB |
+
+The pad protection's figures come from `signoff run
+signoff/pad_protection.toml` and `signoff extract signoff/pad_protection.toml
+pad_protection` at commit 69ad455. Its schematic is not a useful model of the
+drawn rows (`doc/notes/pad-diode-schematic-fingers.md`), so it is judged
+extracted only.
 
 ![output stage layout](doc/layout_output_stage.png)
 
 ![pad protection layout](doc/layout_pad_protection.png)
 
-Both rows miss on the drawing, so neither block has its layout key in
-`signoff/pa_driver.toml` yet, the whole driver is still simulated on their
-schematics with the floor-plan strap estimates of `spice/straps.sp`, and no
-row of the specification has an extracted figure. With the drawn output
-stage the driver's K falls below 1, because the wiring's capacitance to the
-block ground returns through the CE's own return
-(`doc/notes/output-stage-floor-plan.md`), and the pad
-protection's drain metal adds about 150 fF to a tank tuned for about 200 fF
-(`doc/notes/pad-drain-wiring.md`). `python3 -m layout.straps --check` prints
-the drawn strap inductances beside the committed estimates. The planted
-layout slip, `tests/faults/dn_drain_via_missing.patch`, leaves the D_N
-drains off the pad rail and is caught by LVS. `make pictures` draws the two
-pictures from the GDS (`layout/picture.py`).
+The pad protection has its layout key in `signoff/pa_driver.toml`, so the
+driver's testbenches simulate its extracted netlist, with its straps and
+plate inductances from `spice/straps.sp`. The output stage misses its own
+row and has no layout key yet: with the drawn output stage the driver's K
+falls below 1, because the wiring's capacitance to the block ground returns
+through the CE's own return (`doc/notes/output-stage-floor-plan.md`).
+`make straps` writes `spice/straps.sp` from the drawings' strap records, and
+`python3 -m layout.straps --check` compares the two. The planted layout slip,
+`tests/faults/dn_drain_via_missing.patch`, leaves one D_N drain bridge
+without its Via1, which keeps four fingers off the pad. The discharge rule
+still holds on the other bridges, so the GDS is written, and LVS catches it.
+`make pictures` draws the two pictures from the GDS (`layout/picture.py`).
 
 ## Pad protection
 
-The pad diodes are the drains of two-finger sg13_hv MOS units, 51 of
-sg13_hv_pmos for D_P and 105 of sg13_hv_nmos for D_N (154 fF together), the
-geometries with the least 60 GHz loss per fF, at the largest size and split
-whose network loss is within 2.2 dB at every corner. The kit's hv MOS cards
-put a junction and bulk resistance network in series with the drain
-junction, so a drain diode that is large enough for the discharge rows is
-far too lossy for the network row. The discharge rows are recorded as out of
-reach with three attempts (`doc/notes/pad-diode-attempt-*`), and the loss
-against the HBM peak over the diode size is plotted below (`make tradeoff`,
-`sizing/diode_scale.py`, network and hbm testbenches at tt, schematic).
+The pad diodes are drawn as six multi-finger sg13_hv devices at the pad
+edge, one device a row and two rows facing each drain axis. D_P is two rows
+of sg13_hv_pmos with 46 fingers of 2 um (184 um, l = 0.4 um), and D_N four
+rows of sg13_hv_nmos with 22 fingers of 2 um (176 um, l = 0.45 um). Each
+facing pair of drain stripes is bridged on Metal1 and rises through one Via1
+to a Metal2 bus along the axis. The buses join a Metal2 trunk that lands on
+the pad once. The kit's hv MOS cards put a junction and bulk resistance
+network in series with the drain junction, so a drain diode large enough for
+the 2 kV discharge rows is far too lossy for the network row. Those rows stay
+out of reach, with three attempts (`doc/notes/pad-diode-attempt-*`).
 
-![network loss against HBM peak over the diode size](doc/diode_tradeoff.png)
+The size is the least at which a 0.25 kV discharge keeps the pad and both
+gates within 3.0 V, and the network then loses at most 2.18 dB (at slow_hot)
+with L_N at 27 pH (`doc/notes/pad-drain-wiring.md`).
 
-The hbm testbench carries the whole driver on the pad. In the same run a
-2 kV discharge gave these figures (schematic, tt):
+### HBM levels
 
-| figure | PD | NS |
-|---|---|---|
-| peak pad voltage | 11.62 V | 11.60 V |
-| peak pad current | 1.29 A | 1.29 A |
-| D_P current per um of drain width (204 um) | 6.33 mA/um | 0 |
-| D_N current per um of drain width (210 um) | 0 | 6.15 mA/um |
-| D_P gate to drain | 11.36 V | 10.71 V |
-| D_N gate to drain | 10.72 V | 11.34 V |
-| across C_N | 10.72 V | 11.34 V |
-| across C_series | 11.36 V | 10.71 V |
-| cascode collector, least to greatest | 0.00 to 0.26 V | -1.16 to 0.00 V |
+The hbm testbench carries the whole driver on the pad and discharges 100 pF
+through 1.5 kohm with a 2 ns rise, PD (pad positive, VCC grounded) and NS
+(pad negative, VSS grounded). It reads the diode currents from the rail sense
+sources of `pad_network`, outside the drawn block. Figures at tt with the
+extracted pad protection and the output stage's schematic (`signoff sim
+signoff/pa_driver.toml hbm --corner tt`, commit 69ad455):
 
-The kit's process specification rates the thick gate oxide at 3.3 V for
-sg13_hv_pmos from 0.5 um and sg13_hv_nmos from 0.6 um of gate length, and
-the hv model cards hold 3.0 V for their SOA check. The kit states no pulse
-rating, and none for the 0.4 um and 0.45 um gates of the diodes, so a
-discharge puts more than three times the DC rating across both gates. The
-models hold neither oxide nor drain breakdown, and that case is not
-simulated. C_N and C_series stay below the 15 V minimum breakdown of the MIM
-plates. In NS the collector goes to -1.16 V, where the CB units'
-collector-to-substrate junctions conduct.
+| level | level over 1.5 kohm | pad, PD | D_P gate to drain, PD | D_N gate to drain, PD | pad, NS | D_P gate to drain, NS | D_N gate to drain, NS |
+|---|---|---|---|---|---|---|---|
+| 0.25 kV | 0.17 A | 2.92 V | 2.89 V | 2.31 V | 2.90 V | 2.36 V | 2.87 V |
+| 0.5 kV | 0.33 A | 4.79 V | 4.72 V | 4.12 V | 4.86 V | 4.22 V | 4.80 V |
+| 1 kV | 0.67 A | 8.18 V | 8.05 V | 7.41 V | 8.29 V | 7.55 V | 8.16 V |
+| 2 kV | 1.33 A | 11.95 V | 11.69 V | 11.05 V | 12.55 V | 11.65 V | 12.29 V |
+
+The datasheet claims 0.25 kV. The kit's hv model cards hold VGS_MAX, VGD_MAX
+and VDS_MAX at 3.0 V (`sg13g2_moshv_parm.lib`), the stricter of the kit's two
+figures, and the process specification (SG13G2 Process Specification Rev.
+1.2, Sections 2.4 and 2.5) rates the thick oxide at 3.3 V VGS at 27 C for
+gates of at least 0.5 um (HV-PMOS) and 0.6 um (HV-NMOS). The kit states no
+pulse rating, and none for the 0.4 um and 0.45 um gates of the diodes. At
+0.5 kV both the pad and the conducting gate reach 4.7 to 4.9 V. The models
+hold neither oxide nor drain breakdown (BVDSS of 5.3 V minimum), so above
+0.25 kV the figures show the stress and not what silicon does.
+
+### Discharge rule
+
+The kit's own 2 kV ESD cells, `diodevdd_2kv` and `diodevss_2kv` in
+`sg13g2_pr.gds`, carry the 1.33 A peak of a 2 kV discharge. Counted on their
+drawn GDS, each holds 231 Cont and 72 Via1 on its pad terminal and 606 Cont
+and 144 Via1 on its rail terminal, with 242 more Cont on its guard ring (1079
+and 216 in all). The layout script holds every terminal of each drawn diode
+to its kit terminal's cuts per amp at the claimed level's peak (0.167 A), on
+every cut level from the contacts to where the current leaves the block. Via2
+to Via4 take Via1's figure, and TopVia1 and TopVia2 take it times 3.5 and
+22.4. The script stops, writing no GDS, when a path has fewer cuts.
+
+| path | rule at 0.167 A | D_N drawn | D_P drawn |
+|---|---|---|---|
+| drain Cont | 29 | 264 | 276 |
+| drain Via1 | 9 | 22 | 23 |
+| landing Via2, Via3, Via4 | 9 each | 32 each | 32 each |
+| landing TopVia1 | 3 | 8 | 8 |
+| source and tap Cont | 76 | 1242 | 924 |
+| rail Via1 | 18 | 1008 | 672 |
+| spine Via2, Via3, Via4 | 18 each | 350 each | 200 each |
+| spine TopVia1 | 6 | 95 | 55 |
+| spine TopVia2 | 1 | 16 | 10 |
+
+The loss against the HBM peak over the diode size (`make tradeoff`,
+`doc/diode_tradeoff.png`) is still the schematic sweep of the earlier unit
+diodes, and `sizing/diode_scale.py` does not read the row netlist yet.
 
 `signoff/pending` lists every row and part that is not met or not built,
 with its figure and reason, and `doc/design_review.rst` keeps the review
@@ -205,7 +242,7 @@ over a window five times longer.
 | driver | `spice/driver_stage.sp` | `base out vb vcc vss` | 4 unit npn13G2 at 1.5 mA, emitter L, collector L and rppd drop, cap_rfcmim decoupling and interstage cap |
 | output stage | `spice/output_stage.sp` | `in coll series trap pad vb vbc vcc vss emit byp dec` | 20 CE and 20 CB units, CB base bypass, 107 ohm across L_out, 3 pF series cap and 19 fF pad arm of the output pi, second-harmonic trap cap, damped VCC decoupling, all cap_rfcmim |
 | bias mirror | `spice/bias_mirror.sp` | `iref vb_driver vb_output vb_cascode vcc vss` | lv PMOS pre-mirror, three reference units, lv NMOS beta helper fed from the CB stack, scaled rppd feeds, CB stack of a Vbe multiplier on rppd, rsil and rhigh |
-| pad protection | `spice/pad_protection.sp` | `pad tank vcc vss dec` | D_P and D_N as drains of 51 and 105 two-finger hv MOS units, C_N in twelve cap_cmim plates, C_C, rppd pad divider, cap_rfcmim VCC decoupling |
+| pad protection | `spice/pad_protection.sp` | `pad tank vcc vss dec` | D_P and D_N as drains of two and four multi-finger hv MOS rows, C_N in twelve cap_cmim plates, C_C, rppd pad divider, cap_cmim VCC decoupling |
 
 `spice/pa_driver.sp` joins the blocks with L_out, the output pi's series
 and trap inductors, L_N, the pad estimate and the wire estimates, and through

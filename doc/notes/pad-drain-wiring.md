@@ -1,46 +1,59 @@
 # Pad protection drain wiring against the tank
 
-The drawn pad protection (206 um by 68 um, 14,001 um2) is clean in DRC,
-matches in LVS and extracts 344 fF of wiring. Its network loss, from
-`signoff run signoff/pad_protection.toml` (the network testbench on the
-extracted block), is 5.54 dB at fast_cold to 6.06 dB at slow_hot against the
-2.5 dB row, where the schematic gives 2.04 dB at tt and 2.20 dB at slow_hot.
+## The drawing
 
-Cause: each of the 156 diode units has its own drain stack from Metal1 to a
-TopMetal1 pad finger, beside the source metal on the same levels. Magic
-gives each stack 0.6 to 0.9 fF, and the pad ends up with about 93 fF to vss
-and 54 fF to vcc on top of the 154 fF of junction. The tank was tuned for
-about 200 fF at the pad, and C_C (10 fF) cannot take back 150 fF. The first
-cut, with lateral pad buses on Metal1 to Metal5, had 133 fF to vss and 61 fF
-to vcc; cutting each level back to its via column gave the figures above.
-C_N's bottom plates add 46 fF from tank to vss, which their area sets.
+D_P and D_N are drawn as six multi-finger sg13_hv devices at the pad edge,
+one device a row, with two rows facing each drain axis:
 
-A second effect: Magic extracts each two-finger unit as two single-finger
-devices, so the cards' per-unit bulk and well resistances differ from the
-schematic's.
+| diode | rows | device | drain width |
+|---|---|---|---|
+| D_P | 2 on one axis | sg13_hv_pmos, 46 fingers of 2 um, l = 0.4 um | 184 um |
+| D_N | 4 on two axes | sg13_hv_nmos, 22 fingers of 2 um, l = 0.45 um | 176 um |
 
-A second drawing (commit c231570 on branch wt-pad2, not merged) joined the
-facing drains across a channel between each pair of rows, on one Metal2
-strip with three risers to a TopMetal1 finger. It brought the pad to 98 fF
-to vss and 47 fF to vcc (338 fF of wiring), 5.67 dB at tt. Magic runs on
-copies with parts removed split the 144 fF as follows: the drains as the
-PCell draws them 41.5 fF, the drain Metal1 overlay 8.6 fF, the channel
-bridges 11 fF, Via1 and the Metal2 strips 32.5 fF, the risers 18.5 fF, the
-TopMetal1 fingers 12.7 fF, and the pad spine, divider, C_C and C_N edges
-20.5 fF.
+Each facing pair of drain stripes is bridged on Metal1 across its axis and
+rises through one Via1 to a 0.5 um Metal2 bus along the axis. The three
+buses end on one Metal2 trunk under the pad spine, which rises to the pad's
+TopMetal1 in a single stack (Via2 to TopVia1). Sources, gates and the taps
+of each row sit on Metal1 and Metal2 rail buses that end on the vss and vcc
+spines at the west end of the rows.
 
-With L_N retuned on a scratch copy of that extracted block, the best is 2.49
-to 2.76 dB over the corners at 19 to 20 pH (2.76 dB at slow_hot with one
-L_N of 19 pH), against 2.5 dB. With the wiring cut to 62 fF the same block
-loses 2.25 dB at tt and 2.40 dB at slow_hot. The discharge rule of the
-script needs at least 283 contacts a diode, which holds D_N above about 95
-units and D_P above about 48, so smaller diodes gain only about 20 fF within
-it.
+## Wiring on the pad
 
-Open: a drain geometry with less Metal1 per fF or a reopened contact rule,
-then L_N (about 19 pH), C_C and the diode counts retuned on the extracted
-block. The hbm testbench reads the diode currents by
-schematic device name and must read them from a sense source before it can
-run on the extracted block. Until then the whole driver is simulated with
-the pad protection's schematic, and the block's row and
-`pad_protection_layout` stay in `signoff/pending`.
+The block is 205.9 by 68 um (14,001 um2), clean in DRC, matched in LVS, and
+extracts 249 fF of wiring in all. The pad carries 40.3 fF to vss and 22.6 fF
+to vcc, 62.9 fF together (`signoff extract signoff/pad_protection.toml
+pad_protection`, commit 69ad455). The earlier drawing with one drain stack a
+unit had 94.1 fF and 54.8 fF.
+
+About 27 fF of the 62.9 fF does not depend on the diodes: a build with
+two-finger rows in place of the full rows (and the discharge rule set aside
+for that build only) still had 23.8 fF to vss and 3.1 fF to vcc from the pad
+spine, the trunk and landing, the divider ends, C_C and the edges of C_N's
+top-plate rows. The rest is the drain stripes as the PCell draws them and
+the bridges and buses.
+
+## Network loss on the extracted block
+
+With L_N retuned to 27 pH, `signoff run signoff/pad_protection.toml` (network
+testbench on the extracted block) gives:
+
+| corner | loss | network S11 |
+|---|---|---|
+| tt | 2.055 dB | -13.5 dB |
+| slow_hot | 2.175 dB | -12.8 dB |
+| slow_cold | 2.141 dB | -13.0 dB |
+| fast_cold | 1.967 dB | -13.9 dB |
+| fast_hot | 1.985 dB | -13.8 dB |
+
+L_N was swept from 25 to 28 pH in 1 pH steps at every corner (`signoff sim
+signoff/pad_protection.toml network --corner C --at l_n=...`), and 27 pH
+gives the least worst-corner loss. The driver's own network row reads the
+same figures, since its network testbench now takes the drawn block. The
+stretch row (2.0 dB at tt) is missed by 0.055 dB. C_C stays at 10 fF as the
+trim.
+
+## Open
+
+The drain trunk and buses between the landing and the diodes (Metal2 about
+17 um of trunk and 37 um buses) are not recorded as straps, so their few pH
+in series with the diode capacitance are not simulated.
