@@ -270,7 +270,7 @@ for y, supply_end in ((1.5, VSS_AXES[0] - BUS), (VCC_AXES[-1] + 2.7, VCC_AXES[-1
 # C_C, PAD TO VSS
 # Its bottom plate reaches the middle vss rail on Metal5 over a short stack.
 CC_Y = VSS_AXES[1] - 1.3
-layout.pcell("cmim", 78.9, CC_Y, 0, w="2.6u", l="2.6u")  # XCc
+layout.pcell("cmim", 78.9, CC_Y, 0, w="1.6u", l="1.6u")  # XCc
 for layer in STACK[2:]:
     layout.box(layer, 75.6, VSS_AXES[1] - BUS + 0.04, ROW_END + 0.3, VSS_AXES[1] + BUS - 0.04)
 for cut in CUTS[1:]:
@@ -282,27 +282,28 @@ layout.box("TopMetal2", SPINE[0], VCC_AXES[0] - BUS, SPINE[1], 42.5)
 layout.box("TopMetal2", 0.0, 37.5, 77.0, 42.5)
 
 # PAD DECOUPLING
-# Four cap_cmim along the north edge, top plate down to the vcc rail, bottom
-# plate straight out to the dec port.
-DECAP = {"w": "9.1u", "l": "9.1u"}  # XCdec1 to XCdec4
-DECAP_Y = 49.63
-DECAP_PITCH = 20.7
-DECAP_FEED = 7.9
-decap_end = 3 * DECAP_PITCH + 20.36
-for index in range(4):
-    x = 14.4 + DECAP_PITCH * index
-    layout.pcell("cmim", x, DECAP_Y, 90, **DECAP)
-    layout.feed(f"XCdec{index + 1}", DECAP_FEED, param="l_cesd_dec")
-    layout.box("TopMetal1", x - 8.5, 38.0, x - 0.6, DECAP_Y + 1.0)
-    layout.cut_grid("TopVia2", x - 8.0, 38.5, x - 1.1, 42.0, *TOPVIA2)
-    layout.box("Metal5", x - 8.5, DECAP_Y + 9.0, x - 0.6, 67.6)
-    layout.box("TopMetal1", x - 8.5, 64.2, x - 0.6, 67.7)
-    layout.cut_grid("TopVia1", x - 8.08, 64.62, x - 1.02, 67.28, *TOPVIA1)
-    layout.cut_grid("TopVia2", x - 8.0, 65.5, x - 1.1, 66.6, *TOPVIA2)
+# One cap_cmim of C_N's plate size on the north side, top plate down to the
+# vcc rail, bottom plate straight out to the dec port.
+DECAP = {"w": "18.3u", "l": "18.3u"}  # XCdec
+DECAP_X = 55.6
+DECAP_Y = 44.3
+DECAP_FEED = 17.1
+decap_end = 82.46
+layout.pcell("cmim", DECAP_X, DECAP_Y, 0, **DECAP)
+layout.feed("XCdec", DECAP_FEED, param="l_cesd_dec")
+feed = (DECAP_X + 0.6, DECAP_X + 0.6 + DECAP_FEED)
+layout.box("TopMetal1", feed[0], 38.0, feed[1], DECAP_Y + 1.0)
+layout.cut_grid("TopVia2", feed[0] + 0.5, 38.5, feed[1] - 0.5, 42.0, *TOPVIA2)
+plate_edge = DECAP_Y + 18.3 + 0.6
+layout.box("Metal5", feed[0], plate_edge - 1.0, feed[1], 67.6)
+layout.box("TopMetal1", feed[0], 64.2, feed[1], 67.7)
+layout.cut_grid("TopVia1", feed[0] + 0.42, 64.62, feed[1] - 0.42, 67.28, *TOPVIA1)
+layout.cut_grid("TopVia2", feed[0] + 0.5, 65.5, feed[1] - 0.5, 66.6, *TOPVIA2)
 layout.box("TopMetal2", 0.0, 64.7, decap_end, TOP)
-plate_edge = DECAP_Y + 9.7
-layout.strap("l_strap_esd_dec", "pad decoupling bottom-plate feeds to the dec port at the north edge",
-             [("Metal5", 65.95 - plate_edge, DECAP_FEED), ("TopMetal2", TOP - 66.05, DECAP_FEED)], parallel=4)
+# Both segments are shorter than a fifth of the feed's width, so each is
+# recorded as two strips.
+layout.strap("l_strap_esd_dec", "pad decoupling bottom-plate feed to the dec port at the north edge",
+             [("Metal5", 65.95 - plate_edge, DECAP_FEED / 2, 2), ("TopMetal2", TOP - 66.05, DECAP_FEED / 2, 2)])
 
 # C_N, PAD TO TANK
 # Six columns by two rows. The pad enters each row's TopMetal1 plates from the

@@ -31,17 +31,16 @@ XCn9 pad tank cap_cmim w=18.3u l=18.3u
 XCn10 pad tank cap_cmim w=18.3u l=18.3u
 XCn11 pad tank cap_cmim w=18.3u l=18.3u
 XCn12 pad tank cap_cmim w=18.3u l=18.3u
-XCc pad vss cap_cmim w=2.6u l=2.6u  ; 10 fF, trims the tank to the drawn L_N, about 0.2 pH of L_N a fF
+XCc pad vss cap_cmim w=1.6u l=1.6u  ; 4 fF, trims the tank to the drawn L_N, about 0.2 pH of L_N a fF
 
 * PAD BIAS
 XRtop vcc pad vss rppd w=0.5u l=40u b=0
 XRbot pad vss vss rppd w=0.5u l=40u b=0
 
 * VCC DECOUPLING
-* Four small plates whose 0.5 pF series-resonates with the pad ground strap
-* near 75 GHz. A larger bank leaves D_P's return inductive at 60 GHz.
-XCdec1 vcc dec cap_cmim w=9.1u l=9.1u
-XCdec2 vcc dec cap_cmim w=9.1u l=9.1u
-XCdec3 vcc dec cap_cmim w=9.1u l=9.1u
-XCdec4 vcc dec cap_cmim w=9.1u l=9.1u
+* One plate of 0.5 pF, whose 11.4 pH of plate and feed (l_cesd_dec in the top
+* netlist) series-resonates near 62 GHz. Four 9.1 um plates of the same
+* capacitance carry only 2.4 pH, resonate near 130 GHz and take the
+* doubled-strap K to 0.32 at fast_cold.
+XCdec vcc dec cap_cmim w=18.3u l=18.3u
 .ends pad_protection
