@@ -20,12 +20,12 @@ spines at the west end of the rows.
 ## Wiring on the pad
 
 The block is 205.9 by 68 um (14,001 um2), clean in DRC, matched in LVS, and
-extracts 249 fF of wiring in all. The pad carries 40.3 fF to vss and 22.6 fF
-to vcc, 62.9 fF together (`signoff extract signoff/pad_protection.toml
-pad_protection`, commit 69ad455). The earlier drawing with one drain stack a
+extracts 233 fF of wiring in all. The pad carries 40.2 fF to vss and 22.0 fF
+to vcc, 62.2 fF together (`signoff extract signoff/pad_protection.toml
+pad_protection`, commit 987f56a). The earlier drawing with one drain stack a
 unit had 94.1 fF and 54.8 fF.
 
-About 27 fF of the 62.9 fF does not depend on the diodes: a build with
+About 27 fF of the pad's wiring does not depend on the diodes: a build with
 two-finger rows in place of the full rows (and the discharge rule set aside
 for that build only) still had 23.8 fF to vss and 3.1 fF to vcc from the pad
 spine, the trunk and landing, the divider ends, C_C and the edges of C_N's
@@ -34,26 +34,42 @@ the bridges and buses.
 
 ## Network loss on the extracted block
 
-With L_N retuned to 27 pH, `signoff run signoff/pad_protection.toml` (network
-testbench on the extracted block) gives:
+With L_N at 27 pH and C_C at 1.6 um (about 4 fF), `signoff run
+signoff/pad_protection.toml` (network testbench on the extracted block,
+commit 987f56a) gives:
 
-| corner | loss | network S11 |
-|---|---|---|
-| tt | 2.055 dB | -13.5 dB |
-| slow_hot | 2.175 dB | -12.8 dB |
-| slow_cold | 2.141 dB | -13.0 dB |
-| fast_cold | 1.967 dB | -13.9 dB |
-| fast_hot | 1.985 dB | -13.8 dB |
+| corner | loss |
+|---|---|
+| tt | 2.091 dB |
+| slow_hot | 2.211 dB |
+| slow_cold | 2.176 dB |
+| fast_cold | 2.002 dB |
+| fast_hot | 2.021 dB |
 
-L_N was swept from 25 to 28 pH in 1 pH steps at every corner (`signoff sim
-signoff/pad_protection.toml network --corner C --at l_n=...`), and 27 pH
-gives the least worst-corner loss. The driver's own network row reads the
-same figures, since its network testbench now takes the drawn block. The
-stretch row (2.0 dB at tt) is missed by 0.055 dB. C_C stays at 10 fF as the
-trim.
+L_N was swept from 25 to 29 pH in 1 pH steps at every corner (`signoff sim
+signoff/pad_protection.toml network --corner C --at l_n=...`). 28 pH reads
+2.209 dB at slow_hot, no better, and leaves less doubled-strap K (1.05 at
+fast_hot against 1.08), so 27 pH is kept. The driver's own network row reads
+the same figures, since its network testbench takes the drawn block. The aim
+of 2.2 dB is missed by 0.011 dB at slow_hot, and the stretch row (2.0 dB at
+tt) by 0.091 dB. With C_C at 2.6 um (10 fF) the worst was 2.242 dB.
 
 ## Open
 
-The drain trunk and buses between the landing and the diodes (Metal2 about
-17 um of trunk and 37 um buses) are not recorded as straps, so their few pH
-in series with the diode capacitance are not simulated.
+The drain trunk and buses between the landing and the diodes are not
+recorded as straps, so their inductance in series with the diode capacitance
+is not simulated. By the bar formula of `layout/straps.py` the Metal2 trunk
+(2 um wide) is 7.7 pH from the landing to the lower D_N axis, 2.4 pH to the
+upper one and 2.5 pH to the D_P axis, and the 0.5 um Metal2 buses are 15 pH
+(D_N rows, 18.6 um) and 35 pH (D_P rows, 36.2 um) end to end, about a third
+of that as they collect current along their length. About 10 pH on D_N and
+14 pH on D_P, each of the order of 100 fF, would raise their effective
+capacitance at 60 GHz by roughly 15% and 20%. Recording them needs the diodes' drain trunk as a
+port of its own, joined to the pad in the top netlist, or wider buses.
+
+Magic extracts every finger as its own device, 180 in all, and with them the
+compression testbench took 8 min 51 s at fast_cold and 9 min 18 s at
+slow_cold (`signoff sim signoff/pa_driver.toml compression --corner C
+--samples 0`, two runs at a time, with the one-plate decoupling and C_C
+still at 2.6 um, just before commit 987f56a), against 5 minutes in the budget. Fingers of 4 um would halve
+the devices.

@@ -25,7 +25,7 @@ to a Metal2 bus of the same width.
   loss per fF barely moved.
 - The Metal1 bus became one short Metal1 bridge and one Via1 for each facing
   pair of drain stripes, under a 0.5 um Metal2 bus. Together these took the
-  pad to 62.9 fF with the larger rows.
+  pad to 62.9 fF with the larger rows (commit 69ad455).
 - The testbench runs 6 ns windows for 0.25 to 1 kV and 12 ns for 2 kV, with
   reltol 1e-3, which gave the same peaks as reltol 1e-4 to 0.1 mV. It now
   takes about 20 s at tt.
