@@ -270,7 +270,7 @@ for y, supply_end in ((1.5, VSS_AXES[0] - BUS), (VCC_AXES[-1] + 2.7, VCC_AXES[-1
 # C_C, PAD TO VSS
 # Its bottom plate reaches the middle vss rail on Metal5 over a short stack.
 CC_Y = VSS_AXES[1] - 1.3
-layout.pcell("cmim", 78.9, CC_Y, 0, w="1.6u", l="1.6u")  # XCc
+layout.pcell("cmim", 78.9, CC_Y, 0, w="2.6u", l="2.6u")  # XCc
 for layer in STACK[2:]:
     layout.box(layer, 75.6, VSS_AXES[1] - BUS + 0.04, ROW_END + 0.3, VSS_AXES[1] + BUS - 0.04)
 for cut in CUTS[1:]:

@@ -31,7 +31,7 @@ XCn9 pad tank cap_cmim w=18.3u l=18.3u
 XCn10 pad tank cap_cmim w=18.3u l=18.3u
 XCn11 pad tank cap_cmim w=18.3u l=18.3u
 XCn12 pad tank cap_cmim w=18.3u l=18.3u
-XCc pad vss cap_cmim w=1.6u l=1.6u  ; 4 fF, trims the tank to the drawn L_N, about 0.2 pH of L_N a fF
+XCc pad vss cap_cmim w=2.6u l=2.6u  ; 10 fF, trims the tank to the drawn L_N, about 0.2 pH of L_N a fF
 
 * PAD BIAS
 XRtop vcc pad vss rppd w=0.5u l=40u b=0
