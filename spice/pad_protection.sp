@@ -6,7 +6,7 @@
 * junction's series loss at 60 GHz, so no well resistor estimate is added here.
 * One multi-finger device a drawn row, two rows facing each drain axis. The
 * size is the least that keeps a 0.25 kV discharge within 3.0 V at the pad
-* (extracted block), and the network then loses 2.21 dB at slow_hot.
+* (extracted block), and the network then loses 2.24 dB at slow_hot.
 XDp1 pad vcc vcc vcc sg13_hv_pmos w=92u l=0.4u ng=46  ; 2 um fingers
 XDp2 pad vcc vcc vcc sg13_hv_pmos w=92u l=0.4u ng=46
 

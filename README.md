@@ -112,11 +112,11 @@ with `--schematic`.
 | block | area | extracted wiring | own row | schematic | extracted |
 |---|---|---|---|---|---|
 | output stage, 443 by 114 um | 50,326 um2 | 993 fF | cascode S21 into 50 ohm, at least 4.0 dB | 5.52 dB at slow_hot | 1.03 dB at slow_cold, 1.15 dB at slow_hot, up to 6.15 dB |
-| pad protection, 206 by 68 um | 14,001 um2 | 233 fF, 62.2 fF of it on the pad | network loss, at most 2.5 dB | | 2.00 to 2.21 dB |
+| pad protection, 206 by 68 um | 14,001 um2 | 233 fF, 62.4 fF of it on the pad | network loss, at most 2.5 dB | | 2.00 to 2.24 dB |
 
 The pad protection's figures come from `signoff run
 signoff/pad_protection.toml` and `signoff extract signoff/pad_protection.toml
-pad_protection` at commit 987f56a. Its schematic is not a useful model of the
+pad_protection` at commit 037d42c. Its schematic is not a useful model of the
 drawn rows (`doc/notes/pad-diode-schematic-fingers.md`), so it is judged
 extracted only.
 
@@ -151,7 +151,7 @@ the 2 kV discharge rows is far too lossy for the network row. Those rows stay
 out of reach, with three attempts (`doc/notes/pad-diode-attempt-*`).
 
 The size is the least at which a 0.25 kV discharge keeps the pad and both
-gates within 3.0 V, and the network then loses at most 2.21 dB (at slow_hot)
+gates within 3.0 V, and the network then loses at most 2.24 dB (at slow_hot)
 with L_N at 27 pH (`doc/notes/pad-drain-wiring.md`). The VCC decoupling at
 D_P's rail is one 0.5 pF cap_cmim plate, whose 11.4 pH of plate and feed puts
 its series resonance near 62 GHz (`doc/notes/pad-decoupling-plates.md`).

@@ -22,10 +22,7 @@ cause.
 
 The bank is one 18.3 um plate of 0.5 pF, the size of a C_N plate, on a
 17.1 um feed. Its plate and feed inductance is 11.36 pH and its drawn feed
-0.35 pH, so it resonates near 62 GHz. With C_C still at 2.6 um, the
-doubled-strap K was then 1.09 at tt,
+0.35 pH, so it resonates near 62 GHz. The doubled-strap K is then 1.09 at tt,
 1.61 at slow_hot, 1.18 at slow_cold, 1.09 at fast_cold and 1.08 at fast_hot,
 and the plain sparam K is 2.57 at fast_cold (`--samples 0`, extracted pad
-protection). The network loss rose by about 0.07 dB to 2.24 dB at slow_hot,
-and trimming C_C to 1.6 um took it back to 2.21 dB (commit 987f56a, where
-the doubled-strap K reads 1.09 at fast_cold and 1.08 at fast_hot).
+protection). The network loss rose by about 0.07 dB to 2.24 dB at slow_hot.

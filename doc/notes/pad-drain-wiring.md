@@ -20,9 +20,9 @@ spines at the west end of the rows.
 ## Wiring on the pad
 
 The block is 205.9 by 68 um (14,001 um2), clean in DRC, matched in LVS, and
-extracts 233 fF of wiring in all. The pad carries 40.2 fF to vss and 22.0 fF
-to vcc, 62.2 fF together (`signoff extract signoff/pad_protection.toml
-pad_protection`, commit 987f56a). The earlier drawing with one drain stack a
+extracts 233 fF of wiring in all. The pad carries 40.4 fF to vss and 22.0 fF
+to vcc, 62.4 fF together (`signoff extract signoff/pad_protection.toml
+pad_protection`, commit 037d42c). The earlier drawing with one drain stack a
 unit had 94.1 fF and 54.8 fF.
 
 About 27 fF of the pad's wiring does not depend on the diodes: a build with
@@ -34,25 +34,30 @@ the bridges and buses.
 
 ## Network loss on the extracted block
 
-With L_N at 27 pH and C_C at 1.6 um (about 4 fF), `signoff run
+With L_N at 27 pH and C_C at 2.6 um (10 fF), `signoff run
 signoff/pad_protection.toml` (network testbench on the extracted block,
-commit 987f56a) gives:
+commit 037d42c) gives:
 
 | corner | loss |
 |---|---|
-| tt | 2.091 dB |
-| slow_hot | 2.211 dB |
-| slow_cold | 2.176 dB |
-| fast_cold | 2.002 dB |
-| fast_hot | 2.021 dB |
+| tt | 2.102 dB |
+| slow_hot | 2.242 dB |
+| slow_cold | 2.203 dB |
+| fast_cold | 1.998 dB |
+| fast_hot | 2.019 dB |
 
 L_N was swept from 25 to 29 pH in 1 pH steps at every corner (`signoff sim
-signoff/pad_protection.toml network --corner C --at l_n=...`). 28 pH reads
-2.209 dB at slow_hot, no better, and leaves less doubled-strap K (1.05 at
-fast_hot against 1.08), so 27 pH is kept. The driver's own network row reads
-the same figures, since its network testbench takes the drawn block. The aim
-of 2.2 dB is missed by 0.011 dB at slow_hot, and the stretch row (2.0 dB at
-tt) by 0.091 dB. With C_C at 2.6 um (10 fF) the worst was 2.242 dB.
+signoff/pad_protection.toml network --corner C --at l_n=...`), and 27 pH
+gives the least worst-corner loss. The driver's own network row reads the
+same figures, since its network testbench takes the drawn block. The aim of
+2.2 dB is missed by 0.042 dB at slow_hot and 0.003 dB at slow_cold, and the
+stretch row (2.0 dB at tt) by 0.102 dB.
+
+C_C trimmed to 1.6 um (about 4 fF) brought the worst corner to 2.211 dB, but
+in the whole sign-off run (`signoff run signoff/pa_driver.toml`, commit
+987f56a) the CB peak Vce of the compression testbench rose to 2.003 V at
+fast_cold against its 2.0 V row, where 2.6 um gives 1.989 V. C_C therefore
+stays at 2.6 um.
 
 ## Open
 
@@ -70,6 +75,5 @@ port of its own, joined to the pad in the top netlist, or wider buses.
 Magic extracts every finger as its own device, 180 in all, and with them the
 compression testbench took 8 min 51 s at fast_cold and 9 min 18 s at
 slow_cold (`signoff sim signoff/pa_driver.toml compression --corner C
---samples 0`, two runs at a time, with the one-plate decoupling and C_C
-still at 2.6 um, just before commit 987f56a), against 5 minutes in the budget. Fingers of 4 um would halve
-the devices.
+--samples 0`, two runs at a time, the pad protection of commit 037d42c),
+against 5 minutes in the budget. Fingers of 4 um would halve the devices.
