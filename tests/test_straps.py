@@ -154,7 +154,7 @@ def test_estimates_case_gives_the_schematic_estimates(tmp_path):
     # pH. The return had no floor plan, so the case draws it 31 um by 80 um on
     # TopMetal2 for its 5 pH.
     target = tmp_path / "straps.sp"
-    code, _, error = generate("--layout", ESTIMATES, "--straps", target)
+    code, _, error = generate("--layout", ESTIMATES, "--schematics", ESTIMATES, "--straps", target)
     assert code == 0, error
     committed = straps.read_committed(target)
     expected = {"l_strap_emit": 1.72255, "l_strap_byp": 2.68917, "l_strap_dec": 1.47355, "l_ret_out": 5.0,
