@@ -206,9 +206,26 @@ to Via4 take Via1's figure, and TopVia1 and TopVia2 take it times 3.5 and
 | spine TopVia1 | 6 | 95 | 55 |
 | spine TopVia2 | 1 | 16 | 10 |
 
-The loss against the HBM peak over the diode size (`make tradeoff`,
-`doc/diode_tradeoff.png`) is still the schematic sweep of the earlier unit
-diodes, and `sizing/diode_scale.py` does not read the row netlist yet.
+`make tradeoff` (`sizing/diode_scale.py`) scales the fingers of every row
+from 0.25 to 1.08 times, draws and extracts each copy, retunes L_N for the
+least worst-corner loss and runs the hbm testbench at tt. It takes about 5
+minutes and draws `doc/diode_tradeoff.png` (run at commit b1ee7a4). The
+copies draw with the discharge rule taken at 0.1 kV, so that the smallest
+rows can be drawn.
+
+| scale | D_N | D_P | wiring on the pad | L_N | worst loss | 0.25 kV, PD and NS | 2 kV, PD and NS |
+|---|---|---|---|---|---|---|---|
+| 0.25 | 48 um | 48 um | 34.0 fF | 46 pH | 1.17 dB | 7.68 V, 7.58 V | 17.76 V, 26.02 V |
+| 0.5 | 96 um | 96 um | 44.3 fF | 37 pH | 1.58 dB | 4.57 V, 4.47 V | 14.85 V, 17.75 V |
+| 0.75 | 128 um | 136 um | 52.0 fF | 32 pH | 1.87 dB | 3.57 V, 3.61 V | 13.32 V, 15.10 V |
+| 1.0 | 176 um | 184 um | 62.4 fF | 27 pH | 2.24 dB | 2.92 V, 2.90 V | 11.95 V, 12.55 V |
+| 1.08 | 192 um | 200 um | 66.0 fF | 26 pH | 2.37 dB | 2.77 V, 2.74 V | 11.58 V, 12.00 V |
+
+![network loss against HBM peak over the drawn diode size](doc/diode_tradeoff.png)
+
+The whole sign-off run at commit 037d42c (`signoff run signoff/pa_driver.toml`,
+15.6 minutes) ended SIGNOFF OPEN, with only the pending hbm_pd, hbm_ns and
+model_gain rows failing.
 
 `signoff/pending` lists every row and part that is not met or not built,
 with its figure and reason, and `doc/design_review.rst` keeps the review
