@@ -22,10 +22,6 @@ def drawn_against_committed(layout, schematics=ROOT / "spice", target=ROOT / "sp
     assert result.returncode == 0, result.stdout + result.stderr
 
 
-# Listed miss: spice/straps.sp still holds the floor-plan estimates, because the
-# whole driver is simulated on the schematic until the drawn blocks meet their
-# rows extracted (signoff/pending, strap_values_drawn).
-@pytest.mark.xfail(reason="spice/straps.sp holds the floor-plan estimates until the drawn blocks are signed off", strict=False)
 def test_committed_straps_follow_the_drawings():
     drawn_against_committed(ROOT / "build" / "layout")
 
