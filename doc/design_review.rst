@@ -315,3 +315,100 @@ below are from the schematic.
      - three reference units, since the kit draws the area sigma for each
        instance whatever its size (``doc/notes/bias-reference-mismatch.md``)
      - row ``dc_power_3sigma``
+
+Review of the drawn core
+------------------------
+
+A review of the first drawings of the output stage and the pad protection
+found that neither met its own row once extracted, and that the driver's K
+fell below 1 with the drawn output stage. The failing cases are from the
+extracted first drawings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - LR1
+     - ``coll`` and ``series`` lay about 163 um apart, with a pad spine of
+       34 to 81 pH and a collector riser of about 19 pH that no simulation
+       held, and 52 fF from pad to vss where 15 fF was estimated
+     - high
+     - one row of 20 CE and 20 CB units in a 181 by 125 um cell, the series
+       cap as one cap_cmim plate beside the collector bar with the pad
+       terminal beside it, the decoupling at L_out's cold end; the collector
+       riser, series feed and pad segments are straps (``l_strap_coll``,
+       ``l_strap_series``, ``l_strap_pad``) in the top netlist
+     - row ``output_gain`` of ``signoff/output_stage.toml`` and rows
+       ``output_match``, ``gain`` at every corner on the extracted block;
+       ``doc/notes/output-stage-floor-plan.md``
+   * - LR2
+     - no ground plane, the north CE half's 15 mA on a 2 um Metal3 link,
+       and about 0.6 pF of wiring to ``vss`` behind the CE's own return
+       (K -0.85 at tt)
+     - high
+     - a Metal1 and Metal2 plane stitched by via fences to a TopMetal2 ring
+       that meets the pad ground on three edges (``l_ret_out``, 0.07 pH).
+       The CE emitter sheet is a net of its own that lands on the pad ground
+       through a neck (``l_strap_emit``), so the wiring's capacitance never
+       sits in the CE's degeneration. Every ground link is checked against
+       the current table
+     - rows ``stability_k``, ``stability_delta``, ``stability_k_straps``,
+       ``stability_delta_straps`` and ``supply_step_ringing``;
+       ``doc/notes/output-stage-ground-edge.md``
+   * - LR3
+     - cap_rfcmim holds its bottom plate's capacitance and Magic extracts
+       the same Metal5 again, about 77 fF on the pad in the first drawing
+     - medium
+     - every RF cap of a drawn block is a ``cap_cmim``, and each plate
+       group's plate and feed inductance (the kit's cap_rfcmim formulas,
+       from the drawn feeds) sits in the top netlist at the group's port.
+       Magic then gives the bottom plate once
+     - ``doc/notes/mim-plates.md`` (plate capacitance net by net),
+       ``python3 -m layout.wiring``, ``tests/test_straps.py``
+   * - LR4
+     - the drawn pad protection had 94 fF to vss and 55 fF to vcc on the
+       pad (5.54 to 6.06 dB of network loss), and a self-made contact rule
+       pinned the diode size
+     - high
+     - D_P and D_N as two and four multi-finger rows whose shared drains are
+       bridged on Metal1 and land on the pad once through a Metal2 trunk
+       (62 fF on the pad); L_N 27 pH; the discharge rule taken from the
+       cuts per amp of the kit's 2 kV diode cells at the claimed level
+     - row ``network_loss_block`` of ``signoff/pad_protection.toml`` and
+       row ``network_loss`` at every corner on the extracted block;
+       ``doc/notes/pad-drain-wiring.md``; pending
+       ``pad_drain_trunk_straps``
+   * - LR5
+     - ``l_strap_emit`` came from a bar 0.05 times as long as wide, taken as
+       two halves that were not drawn, and ``l_ret_out`` from ring strips
+       that the CE current does not cross
+     - medium
+     - each strap follows its current in the drawing; a segment shorter
+       than a fifth of its width must be recorded as strips side by side,
+       and ``layout/straps.py`` fails otherwise; ``spice/straps.sp`` is
+       generated from the drawings and tied to the top netlist
+     - ``tests/test_straps.py``, ``tests/test_strap_drift.py``
+   * - LR6
+     - the planted slip removed all 105 D_N drain vias, and no script
+       checked its cut counts
+     - low
+     - both layout scripts stop when a discharge path or an emitter or
+       collector stack has fewer cuts than its rule (``layout/rules.py``);
+       the planted slip is one D_N drain bridge without its Via1
+     - ``tests/test_layout_cuts.py``; fault ``dn_drain_via_missing`` of
+       ``signoff/pad_protection.toml``, caught by LVS
+   * - LR7
+     - a 2 kV discharge put 11.4 V across the protection MOS gates and no
+       lower level was claimed
+     - high
+     - the hbm testbench runs on the extracted pad protection, reads the
+       diode currents from rail sense sources and prints the pad and
+       gate-to-drain peaks at 0.25, 0.5, 1 and 2 kV; 0.25 kV is the level
+       claimed, the highest within the 3.0 V of the kit's hv SOA cards
+     - ``hbm`` testbench; rows ``hbm_pd`` and ``hbm_ns`` (out of reach);
+       README, Pad protection

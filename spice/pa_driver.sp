@@ -50,6 +50,9 @@
 * diodes' discharge currents to the hbm testbench.
 .subckt pad_network pad vcc vss
 xesd pad tank vcc_esd vss_esd dec pad_protection
+* The diode rails' sense sources carry 0 V and only name each diode's
+* current for the hbm testbench, since the extracted block renumbers its
+* devices.
 Vrail_vcc vcc vcc_esd 0
 Vrail_vss vss vss_esd 0
 Lcesd_dec dec dec_plate {l_cesd_dec}       ; pad decoupling plates and feeds

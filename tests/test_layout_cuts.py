@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 KLAYOUT_PATH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
 
 # Scripts whose every cut array that carries current is checked by rules.cuts.
-SCRIPTS = ("output_stage",)
+SCRIPTS = ("output_stage", "pad_protection")
 
 # CENSUS
 # Prepended to a copy of a layout script: counts the cut arrays as they are
