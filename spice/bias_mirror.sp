@@ -8,50 +8,52 @@ XMin1 iref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4  ; about 105 uA each, 0.15 
 XMin2 iref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
 
 * REFERENCE FEED
-* 42 units against two make 1.5 mA for each of the three reference units from
-* the 200 uA and the source's 100 kohm leak.
-XMref1 nref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
-XMref2 nref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
-XMref3 nref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
-XMref4 nref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
-XMref5 nref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
-XMref6 nref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
-XMref7 nref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
-XMref8 nref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
-XMref9 nref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
-XMref10 nref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
-XMref11 nref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
-XMref12 nref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
-XMref13 nref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
-XMref14 nref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
-XMref15 nref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
-XMref16 nref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
-XMref17 nref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
-XMref18 nref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
-XMref19 nref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
-XMref20 nref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
-XMref21 nref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
-XMref22 nref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
-XMref23 nref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
-XMref24 nref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
-XMref25 nref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
-XMref26 nref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
-XMref27 nref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
-XMref28 nref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
-XMref29 nref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
-XMref30 nref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
-XMref31 nref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
-XMref32 nref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
-XMref33 nref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
-XMref34 nref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
-XMref35 nref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
-XMref36 nref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
-XMref37 nref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
-XMref38 nref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
-XMref39 nref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
-XMref40 nref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
-XMref41 nref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
-XMref42 nref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=4
+* 42 units of 38 um against two of 40 um make about 1.43 mA for each of the
+* three reference units from the 200 uA and the source's 100 kohm leak. The
+* 5% below the 1.5 mA of the plan keeps the mean plus three sigma of the DC
+* power about 3 mW under 90 mW by the spread model of the bias reference.
+XMref1 nref iref vcc vcc sg13_lv_pmos w=38u l=1u ng=4  ; 5% narrower than the pre-mirror input
+XMref2 nref iref vcc vcc sg13_lv_pmos w=38u l=1u ng=4
+XMref3 nref iref vcc vcc sg13_lv_pmos w=38u l=1u ng=4
+XMref4 nref iref vcc vcc sg13_lv_pmos w=38u l=1u ng=4
+XMref5 nref iref vcc vcc sg13_lv_pmos w=38u l=1u ng=4
+XMref6 nref iref vcc vcc sg13_lv_pmos w=38u l=1u ng=4
+XMref7 nref iref vcc vcc sg13_lv_pmos w=38u l=1u ng=4
+XMref8 nref iref vcc vcc sg13_lv_pmos w=38u l=1u ng=4
+XMref9 nref iref vcc vcc sg13_lv_pmos w=38u l=1u ng=4
+XMref10 nref iref vcc vcc sg13_lv_pmos w=38u l=1u ng=4
+XMref11 nref iref vcc vcc sg13_lv_pmos w=38u l=1u ng=4
+XMref12 nref iref vcc vcc sg13_lv_pmos w=38u l=1u ng=4
+XMref13 nref iref vcc vcc sg13_lv_pmos w=38u l=1u ng=4
+XMref14 nref iref vcc vcc sg13_lv_pmos w=38u l=1u ng=4
+XMref15 nref iref vcc vcc sg13_lv_pmos w=38u l=1u ng=4
+XMref16 nref iref vcc vcc sg13_lv_pmos w=38u l=1u ng=4
+XMref17 nref iref vcc vcc sg13_lv_pmos w=38u l=1u ng=4
+XMref18 nref iref vcc vcc sg13_lv_pmos w=38u l=1u ng=4
+XMref19 nref iref vcc vcc sg13_lv_pmos w=38u l=1u ng=4
+XMref20 nref iref vcc vcc sg13_lv_pmos w=38u l=1u ng=4
+XMref21 nref iref vcc vcc sg13_lv_pmos w=38u l=1u ng=4
+XMref22 nref iref vcc vcc sg13_lv_pmos w=38u l=1u ng=4
+XMref23 nref iref vcc vcc sg13_lv_pmos w=38u l=1u ng=4
+XMref24 nref iref vcc vcc sg13_lv_pmos w=38u l=1u ng=4
+XMref25 nref iref vcc vcc sg13_lv_pmos w=38u l=1u ng=4
+XMref26 nref iref vcc vcc sg13_lv_pmos w=38u l=1u ng=4
+XMref27 nref iref vcc vcc sg13_lv_pmos w=38u l=1u ng=4
+XMref28 nref iref vcc vcc sg13_lv_pmos w=38u l=1u ng=4
+XMref29 nref iref vcc vcc sg13_lv_pmos w=38u l=1u ng=4
+XMref30 nref iref vcc vcc sg13_lv_pmos w=38u l=1u ng=4
+XMref31 nref iref vcc vcc sg13_lv_pmos w=38u l=1u ng=4
+XMref32 nref iref vcc vcc sg13_lv_pmos w=38u l=1u ng=4
+XMref33 nref iref vcc vcc sg13_lv_pmos w=38u l=1u ng=4
+XMref34 nref iref vcc vcc sg13_lv_pmos w=38u l=1u ng=4
+XMref35 nref iref vcc vcc sg13_lv_pmos w=38u l=1u ng=4
+XMref36 nref iref vcc vcc sg13_lv_pmos w=38u l=1u ng=4
+XMref37 nref iref vcc vcc sg13_lv_pmos w=38u l=1u ng=4
+XMref38 nref iref vcc vcc sg13_lv_pmos w=38u l=1u ng=4
+XMref39 nref iref vcc vcc sg13_lv_pmos w=38u l=1u ng=4
+XMref40 nref iref vcc vcc sg13_lv_pmos w=38u l=1u ng=4
+XMref41 nref iref vcc vcc sg13_lv_pmos w=38u l=1u ng=4
+XMref42 nref iref vcc vcc sg13_lv_pmos w=38u l=1u ng=4
 
 * DOMINANT POLE
 XCref1 nref vss cap_cmim w=58u l=58u  ; 30 pF in six, against the gm of three reference units

@@ -32,3 +32,20 @@ eight added to the schematic, which come before the bias mirror, the same
 row (`.ci/run` on a clean clone of cee69b7). The schematic therefore keeps
 one damping resistor and no dummies, which LVS merges and drops, and the
 row reads as before. The margin is within the spread of the draw itself.
+
+## Drawn core
+
+With both drawn blocks extracted in the driver, the same 30 seeds gave 71.5
+to 90.5 mW and a mean plus three sigma of 90.75 mW (`signoff run
+signoff/pa_driver.toml` at commit 7d3faf3, extracted output stage and pad
+protection). The extracted pad protection brings 180 single-finger MOS
+devices, and the draw of the reference units moved with them. The design
+itself sat at about 90 mW of mean plus three sigma by the spread model
+above, so the draw decided the row.
+
+Fix: the 42 reference feed PMOS are 38 um wide instead of 40 um, which cuts
+every mirrored current by 5% and the typical DC power from 78.3 mW to
+74.8 mW. `signoff sim signoff/pa_driver.toml power --corner tt --samples 30`
+(extracted blocks) then gave 68.2 to 86.5 mW, sigma 3.79 mW, and 86.7 mW of
+mean plus three sigma. The other rows at the trimmed current are those of
+the sign-off run recorded in the README.
