@@ -12,9 +12,8 @@ alone with no inductor in its path. npn13G2 devices carry the gain, and a
 beta-helper mirror biases every stage from a 200 uA reference.
 
 The design is on transistors at every corner. The output stage and the pad
-protection are drawn. The driver is simulated with the extracted pad
-protection and, until its drawing meets its rows, the output stage's
-schematic (see Layout).
+protection are drawn, and every testbench of the driver simulates their
+extracted netlists with the drawn straps and plate inductances (see Layout).
 
 ```
  VCC (2.0 V) ---------------------------------+---------------+
@@ -31,70 +30,71 @@ schematic (see Layout).
 
 ## Results
 
-The figures below come from `.ci/run` (`make test`, then `make signoff`,
-that is `signoff run signoff/pa_driver.toml`) of 2026-12-23 on a clean clone
-of commit 0bb181a, which ended SIGNOFF OPEN. Every figure is from the
-schematic, with the kit's RF MIM models, estimated strap and ground-return
-inductances, estimated wire loads and the 30 fF pad estimate, at the five
-corners of the specification (tt 2.0 V 27 C, slow_hot ss 1.9 V 85 C,
-slow_cold ss 1.9 V -20 C, fast_cold ff 2.1 V -20 C, fast_hot ff 2.1 V 85 C).
-Nothing is extracted.
+The extracted figures below come from `signoff run signoff/pa_driver.toml`
+of 2026-12-23 on the tree of commit 664998c, which ended SIGNOFF OPEN in 19
+minutes on 8 cores. The output stage and the pad protection are their
+extracted netlists (Magic, capacitance only) with the drawn straps and plate
+inductances of `spice/straps.sp`. The input match, the driver and the bias
+mirror are schematics with estimated wire loads and returns, so signoff
+labels every driver row "on the schematic". The five corners are those of the
+specification (tt 2.0 V 27 C, slow_hot ss 1.9 V 85 C, slow_cold ss 1.9 V
+-20 C, fast_cold ff 2.1 V -20 C, fast_hot ff 2.1 V 85 C). The schematic
+column is the worst figure of the clean-clone `.ci/run` of commit 0bb181a,
+the whole driver on schematics before the blocks were drawn. The circuit has
+changed since (a new output network, the drawn diodes, a 5% trim of the
+reference feed), so the two columns compare designs as well as extraction.
 
-| row | limit | worst | where | range | status |
-|---|---|---|---|---|---|
-| S21 at 60 GHz, typical | at least 10 dB | 15.97 dB | tt | | met |
-| S21 at 60 GHz | at least 10 dB | 12.94 dB | slow_hot | 12.94 to 17.61 dB | met |
-| S21, 30-sample bias mismatch | at least 10 dB | 15.56 dB | tt | 15.56 to 16.27 dB | met |
-| OP1dB, 60 GHz transient | at least 3 dBm | 3.11 dBm | slow_cold | 3.11 to 6.23 dBm | met |
-| network loss at 60 GHz | at most 2.5 dB | 2.20 dB | slow_hot | 1.93 to 2.20 dB | met |
-| network loss at 60 GHz, typical (stretch) | at most 2.0 dB | 2.05 dB | tt | | missed |
-| HBM 2 kV peak, PD | at most 3.0 V | 11.62 V | tt | | out of reach |
-| HBM 2 kV peak, NS | at most 3.0 V | 11.60 V | tt | | out of reach |
-| S22 at 60 GHz | at most -8 dB | -12.18 dB | slow_hot | -21.41 to -12.18 dB | met |
-| S22, 57 to 64 GHz (stretch) | at most -10 dB | -4.44 dB | slow_hot | -8.83 to -4.44 dB | missed |
-| Rollett K, 1 to 120 GHz | above 1 | 1.78 | fast_cold | 1.78 to 3.26 | met |
-| abs(delta), 1 to 120 GHz | below 1 | 0.977 | slow_hot | 0.976 to 0.977 | met |
-| Rollett K, every strap and return doubled | above 1 | 1.54 | tt | 1.54 to 2.05 | met |
-| abs(delta), every strap and return doubled | below 1 | 0.977 | slow_hot | 0.976 to 0.977 | met |
-| least stage return, doubled | at least 10 pH | 10 pH | | | met |
-| ringing after a 0.2 V VCC step, late over early | at most 0.1 | 0.0002 | fast_cold | | met |
-| bias loop phase margin | at least 45 deg | 77.4 deg | fast_hot | 77.4 to 87.8 deg | met |
-| DC power, typical | at most 90 mW | 78.3 mW | tt | | met |
-| DC power, 30-sample bias mismatch | at most 90 mW | 85.6 mW | tt | 72.9 to 85.6 mW | met |
-| DC power, mean plus three sigma of the same run | at most 90 mW | 87.5 mW | tt | | met |
-| model gain error | at most 0.5 dB | | | | no model yet |
-| driver DC Vce | at most 1.6 V | 1.25 V | fast_cold | 0.95 to 1.25 V | met |
-| output CE DC Vce | at most 1.6 V | 0.70 V | fast_hot | 0.51 to 0.70 V | met |
-| output CB DC Vce | at most 1.6 V | 1.52 V | fast_cold | 1.27 to 1.52 V | met |
-| reference DC Vce | at most 1.6 V | 1.38 V | slow_cold | 1.07 to 1.38 V | met |
-| driver DC base current | at least 0 | 3.8 uA | fast_cold | 3.8 to 29.2 uA | met |
-| CB peak Vce under drive | at most 2.0 V | 1.97 V | fast_cold | 1.52 to 1.97 V | met |
-| CB least collector-base voltage under drive | at least 0 V | 0.029 V | slow_hot | 0.029 to 0.104 V | met |
-| cascode feed headroom below VCC | at least 0.2 V | 0.39 V | slow_hot | 0.39 to 0.62 V | met |
-| reference headroom below VCC | at least 0.3 V | 0.51 V | slow_cold | 0.51 to 1.02 V | met |
+| row | limit | schematic, 0bb181a | extracted, worst | where | extracted, range | status |
+|---|---|---|---|---|---|---|
+| S21 at 60 GHz, typical | at least 10 dB | 15.97 dB | 15.85 dB | tt | | met |
+| S21 at 60 GHz | at least 10 dB | 12.94 dB | 13.33 dB | slow_hot | 13.33 to 17.96 dB | met |
+| S21, 30-sample bias mismatch | at least 10 dB | 15.56 dB | 15.67 dB | tt | 15.67 to 16.05 dB | met |
+| OP1dB, 60 GHz transient | at least 3 dBm | 3.11 dBm | 4.69 dBm | slow_hot | 4.69 to 7.03 dBm | met |
+| network loss at 60 GHz | at most 2.5 dB | 2.20 dB | 2.24 dB | slow_hot | 2.00 to 2.24 dB | met |
+| network loss at 60 GHz, typical (stretch) | at most 2.0 dB | 2.05 dB | 2.10 dB | tt | | missed |
+| HBM 2 kV peak, PD | at most 3.0 V | 11.62 V | 11.95 V | tt | | out of reach |
+| HBM 2 kV peak, NS | at most 3.0 V | 11.60 V | 12.55 V | tt | | out of reach |
+| S22 at 60 GHz | at most -8 dB | -12.18 dB | -14.95 dB | slow_hot | -17.15 to -14.95 dB | met |
+| S22, 57 to 64 GHz (stretch) | at most -10 dB | -4.44 dB | -5.62 dB | slow_hot | -7.54 to -5.62 dB | missed |
+| Rollett K, 1 to 120 GHz | above 1 | 1.78 | 8.33 | fast_cold | 8.33 to 17.03 | met |
+| abs(delta), 1 to 120 GHz | below 1 | 0.977 | 0.980 | slow_hot | | met |
+| Rollett K, every strap and return doubled | above 1 | 1.54 | 9.58 | fast_cold | 9.58 to 17.55 | met |
+| abs(delta), every strap and return doubled | below 1 | 0.977 | 0.980 | slow_hot | | met |
+| least estimated stage return, doubled | at least 10 pH | 10 pH | 10 pH | | | met |
+| ringing after a 0.2 V VCC step, late over early | at most 0.1 | 0.0002 | 0.00003 | fast_cold | | met |
+| bias loop phase margin | at least 45 deg | 77.4 deg | 76.4 deg | fast_hot | 76.4 to 86.9 deg | met |
+| DC power, typical | at most 90 mW | 78.3 mW | 74.8 mW | tt | | met |
+| DC power, 30-sample bias mismatch | at most 90 mW | 85.6 mW | 86.5 mW | tt | 68.2 to 86.5 mW | met |
+| DC power, mean plus three sigma of the same run | at most 90 mW | 87.5 mW | 86.7 mW | tt | | met |
+| model gain error | at most 0.5 dB | | | | | no model yet |
+| driver DC Vce | at most 1.6 V | 1.25 V | 1.29 V | fast_cold | 0.99 to 1.29 V | met |
+| output CE DC Vce | at most 1.6 V | 0.70 V | 0.70 V | fast_hot | 0.51 to 0.70 V | met |
+| output CB DC Vce | at most 1.6 V | 1.52 V | 1.52 V | fast_cold | 1.26 to 1.52 V | met |
+| reference DC Vce | at most 1.6 V | 1.38 V | 1.37 V | slow_cold | 1.06 to 1.37 V | met |
+| driver DC base current | at least 0 | 3.8 uA | 3.6 uA | fast_cold | 3.6 to 27.5 uA | met |
+| CB peak Vce under drive | at most 2.0 V | 1.97 V | 2.27 V | fast_cold | 1.72 to 2.27 V | missed, pending |
+| CB least collector-base voltage under drive | at least 0 V | 0.029 V | -0.31 V | tt | -0.31 to -0.23 V | missed, pending |
+| cascode feed headroom below VCC | at least 0.2 V | 0.39 V | 0.39 V | slow_hot | 0.39 to 0.62 V | met |
+| reference headroom below VCC | at least 0.3 V | 0.51 V | 0.52 V | slow_cold | 0.52 to 1.03 V | met |
 
 ![S21, S22 and pad network loss at the five corners](doc/sparam.png)
 
-The curves are from the same run, drawn by `make plots` (`doc/plots.py`).
+The curves are from the same run (extracted output stage and pad
+protection), drawn by `make plots` (`doc/plots.py`).
 
-The schematic was aimed at more margin than the rows ask, for the
-extraction of the drawn core. These goals were reached: network loss within
-2.2 dB, S21 at least 12 dB at slow_hot, S22 at most -9.5 dB at every corner.
-These fall short:
+The two CB rows under drive were met on the schematic and are missed with
+the drawn output stage. Its output network presents 14.4 + j13.1 ohm to the
+CB collector at 60 GHz, where the schematic's pi presented 10.8 + j5.9 ohm,
+so the collector swings further than the pad. Three attempts are recorded
+(`doc/notes/output-stage-cb-stress-attempt-*`), and both rows stand in
+`signoff/pending`. The least-return row now takes only the returns that are
+still estimates (input match, driver, bias). The output stage's returns are
+drawn, and the doubled-strap testbench prints them beside it.
 
-- OP1dB was aimed at 4 dBm. It reads 3.11 dBm at slow_cold and 3.34 dBm at
-  slow_hot, short by 0.89 dB and 0.66 dB, after three recorded attempts on
-  the cascode-base stack (`doc/notes/cascode-reverse-bias.md`). At 1.9 V
-  the CE's knee, the CB's Vbe and the collector's swing at the strongest
-  drive fill the supply, and more swing needs more current than the DC
-  power's spread allows.
-- The CB peak Vce keeps 27 mV to its row at fast_cold, and the CB's least
-  collector-base voltage 29 mV at slow_hot.
-- The mean plus three sigma of the DC power keeps 2.5 mW, and part of that
-  margin rests on the fixed-seed draw (`doc/notes/bias-reference-mismatch.md`).
-- At two corner crossings outside the five corners (ss devices with bcs
-  resistors at 1.9 V) the CB's collector-base junction goes up to 0.064 V
-  forward at the strongest drive (`doc/notes/crossings.md`).
+The DC power's mean plus three sigma rose to 90.75 mW when both drawn blocks
+entered the driver, because the extracted pad protection's devices moved the
+fixed-seed draw of the reference units. The reference feed is now 5% smaller
+(`doc/notes/bias-reference-mismatch.md`).
 
 ## Layout
 
@@ -103,22 +103,28 @@ The output stage and the pad protection are drawn by short KLayout scripts
 `layout/draw.py`) that `make gds` runs into `build/gds/`. Both are clean in the
 kit's KLayout DRC deck, match their schematics in netgen LVS and extract in
 Magic (capacitance only). Each has its own configuration of kind analog with
-one row on the block alone. The extracted figures below come from
-`.ci/run` on a clean clone of commit 4f24920 (`signoff run
-signoff/output_stage.toml` and `signoff run signoff/pad_protection.toml`,
-extracted layout). The schematic figures come from the same testbenches run
-with `--schematic`.
+one row on the block alone. The figures below come from `signoff run
+signoff/output_stage.toml` and `signoff run signoff/pad_protection.toml` on
+the tree of commit 664998c (extracted layout, both SIGNOFF PASS). Neither
+block's own row has a schematic figure of today's design. The pad
+protection's schematic is not a useful model of the drawn rows
+(`doc/notes/pad-diode-schematic-fingers.md`), so it is judged extracted only.
 
-| block | area | extracted wiring | own row | schematic | extracted |
-|---|---|---|---|---|---|
-| output stage, 181.4 by 125 um | 22,675 um2 | 668 fF | cascode S21 into 50 ohm with its straps and plates, at least 4.0 dB | | 4.12 dB at slow_hot and slow_cold, up to 7.97 dB |
-| pad protection, 206 by 68 um | 14,001 um2 | 233 fF, 62.4 fF of it on the pad | network loss, at most 2.5 dB | | 2.00 to 2.24 dB |
+| block | area | extracted wiring | own row | extracted |
+|---|---|---|---|---|
+| output stage, 181.4 by 125 um | 22,675 um2 | 668 fF | cascode S21 into 50 ohm with its straps and plates, at least 4.0 dB | 4.12 dB at slow_hot and slow_cold, up to 7.97 dB |
+| pad protection, 206 by 68 um | 14,001 um2 | 233 fF, 62.4 fF of it on the pad | network loss, at most 2.5 dB | 2.00 to 2.24 dB |
 
-The pad protection's figures come from `signoff run
-signoff/pad_protection.toml` and `signoff extract signoff/pad_protection.toml
-pad_protection` at commit 037d42c. Its schematic is not a useful model of the
-drawn rows (`doc/notes/pad-diode-schematic-fingers.md`), so it is judged
-extracted only.
+The output stage is one row of 20 CE and one of 20 CB units over a Metal1
+and Metal2 ground plane, stitched by via fences to a TopMetal2 ring that
+meets the pad ground on three edges. The CE emitter sheet is a net of its
+own and lands on the pad ground through a neck, so the wiring's capacitance
+to the plane never returns through the CE's degeneration. The series cap is
+one 0.26 pF cap_cmim plate beside the collector bar, with the pad terminal
+beside it. Every RF cap of both blocks is a cap_cmim, and each plate group's
+plate and feed inductance (the kit's cap_rfcmim formulas on the drawn feeds)
+sits in the top netlist at its port, so Magic gives each bottom plate once
+(`doc/notes/mim-plates.md`).
 
 ![output stage layout](doc/layout_output_stage.png)
 
@@ -263,8 +269,10 @@ make signoff    # the GDS, then every configuration in signoff/: drawn blocks, t
 make test       # tests of the measurement code
 ```
 
-`make signoff` uses every core of the machine and took about 6.5 minutes on
-8 cores (the run above; `.ci/run` with the tests took 6 min 41 s).
+`make signoff` uses every core of the machine. The driver's configuration
+took 19 minutes on 8 cores in the run above, most of it in the compression
+testbench on the extracted pad protection's 180 single-finger devices, and
+each drawn block's under a minute.
 `make sim BENCH=sparam CORNER=tt` runs one testbench at one corner, and
 `make sizing` writes the device tables of `sizing/` to `build/sizing/`.
 Three targets stay out of CI: `make tradeoff` sweeps the pad diodes' size,
@@ -283,11 +291,11 @@ over a window five times longer.
 | pad protection | `spice/pad_protection.sp` | `pad tank vcc vss dec` | D_P and D_N as drains of two and four multi-finger hv MOS rows, C_N in twelve cap_cmim plates, C_C, rppd pad divider, cap_cmim VCC decoupling |
 
 `spice/pa_driver.sp` joins the blocks with L_out, the output pi's series
-and trap inductors, L_N, the pad estimate and the wire estimates, and through
-the estimated straps and stage ground returns. The output stage's VCC
-decoupling and the cascode-base bypass return to the pad ground, and the CE
-emitters reach the pad ground through the stage's own return. C_N's plate and feed inductance, from
-the kit's formulas for the same plate, sits in the tank branch. Every inductor is `spice/inductor_q12.sp`, a
+and trap inductors, L_N and the bond pad, through the drawn straps and plate
+inductances of `spice/straps.sp` for the output stage and the pad protection
+and through estimated returns and wire loads for the other blocks. The CE
+emitter sheet and the output stage's ground plane reach the pad ground on
+straps of their own. Every inductor is `spice/inductor_q12.sp`, a
 lumped model with a Q of 12 at 60 GHz and a skin-effect ladder over its DC
 resistance.
 
