@@ -5,7 +5,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 BENCH ?= sparam
 CORNER ?= tt
 
-.PHONY: setup sizing test signoff sim crossings plots tradeoff compression-long gds gds-output_stage gds-pad_protection straps straps-check plate-probe pictures clean
+.PHONY: model setup sizing test signoff sim crossings plots tradeoff compression-long gds gds-output_stage gds-pad_protection straps straps-check plate-probe pictures clean
 
 setup: build/.requirements
 
@@ -26,6 +26,14 @@ test: setup gds
 # any of them does.
 signoff: setup gds
 	status=0; for config in $(BLOCKS) $(CONFIG); do signoff run $$config || status=1; done; exit $$status
+
+# The behavioural model, compiled for the make targets that run it. The model
+# testbench compiles its own copy in its run folder.
+model: build/model/pa_driver.osdi
+
+build/model/pa_driver.osdi: model/pa_driver.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 sim: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
