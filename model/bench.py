@@ -333,20 +333,43 @@ def simulate(folder, name, deck):
         raise SimulationError(f"{name}: ngspice exited {result.returncode}; "
                               + "; ".join(errors[:5]) + f" (see {log_path})")
 
-    warnings = {}
+    at_operating_point, in_transient = read_warnings(text)
+    if in_transient:
+        raise SimulationError(f"{name}: warning inside a transient: {in_transient[0]} (see {log_path})")
+    for warning, count in at_operating_point.items():
+        print(f"{name}: {warning} ({count} times, at an operating point)", file=sys.stderr)
+
+
+def read_warnings(text):
+    """Warnings of an ngspice log, counted by text, and those that stand inside a transient.
+
+    Between "Initial Transient Solution" and "No. of Data Rows" the transient
+    steps run. Every other warning belongs to an operating point, where the
+    first Newton attempt and gmin stepping print the kit's rppd vmax warning
+    and the HBT thermal NaN, and it converged if the run went on.
+    """
+    at_operating_point = {}
+    in_transient = []
+    stepping = False
     for line in text.splitlines():
+        if "Initial Transient Solution" in line:
+            stepping = True
+        elif "No. of Data Rows" in line:
+            stepping = False
         redefined = re.search(r"redefinition of \.subckt (\w+)", line, re.IGNORECASE)
         if redefined:
             cell = redefined.group(1).lower()
             if cell in CELLS:
-                raise SimulationError(f"{name}: {line.strip()}, so a leaf is not the sign-off netlist's")
+                raise SimulationError(f"{line.strip()}, so a leaf is not the sign-off netlist's")
             if cell in HARMLESS_REDEFINITIONS:
                 continue
         if WARNING_PATTERN.search(line):
-            text_only = re.sub(r"^\S*OSDI\(debug\) \S+: ", "", line.strip())
-            warnings[text_only] = warnings.get(text_only, 0) + 1
-    for warning, count in warnings.items():
-        print(f"{name}: {warning} ({count} times)", file=sys.stderr)
+            if stepping:
+                in_transient.append(line.strip())
+            else:
+                text_only = re.sub(r"^\S*OSDI\(debug\) \S+: ", "", line.strip())
+                at_operating_point[text_only] = at_operating_point.get(text_only, 0) + 1
+    return at_operating_point, in_transient
 
 
 def compile_model(folder):

@@ -225,3 +225,11 @@ def test_redefined_leaf_raises(tmp_path):
             ".control\nop\n.endc\n.end\n")
     with pytest.raises(bench.SimulationError, match="redefinition"):
         bench.simulate(tmp_path, "twice", deck)
+
+
+def test_warnings_sorted_by_place(cases):
+    at_operating_point, in_transient = bench.read_warnings(
+        (cases / "model_log_transient_warning.log").read_text())
+    assert list(at_operating_point.values()) == [1]
+    assert "vmax" in next(iter(at_operating_point))
+    assert len(in_transient) == 1 and "timestep too small" in in_transient[0]

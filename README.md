@@ -66,7 +66,8 @@ reference feed), so the two columns compare designs as well as extraction.
 | DC power, typical | at most 90 mW | 78.3 mW | 74.8 mW | tt | | met |
 | DC power, 30-sample bias mismatch | at most 90 mW | 85.6 mW | 86.5 mW | tt | 68.2 to 86.5 mW | met |
 | DC power, mean plus three sigma of the same run | at most 90 mW | 87.5 mW | 86.7 mW | tt | | met |
-| model gain error | at most 0.5 dB | | | | | no model yet |
+| model gain error against S21 at 60 GHz | at most 0.5 dB | | 0.005 dB | slow_cold | 0.000 to 0.005 dB | met |
+| model gain at 60 GHz | at least 10 dB | | 13.32 dB | slow_hot | 13.32 to 17.96 dB | met |
 | driver DC Vce | at most 1.6 V | 1.25 V | 1.29 V | fast_cold | 0.99 to 1.29 V | met |
 | output CE DC Vce | at most 1.6 V | 0.70 V | 0.70 V | fast_hot | 0.51 to 0.70 V | met |
 | output CB DC Vce | at most 1.6 V | 1.52 V | 1.52 V | fast_cold | 1.26 to 1.52 V | met |
@@ -76,6 +77,10 @@ reference feed), so the two columns compare designs as well as extraction.
 | CB least collector-base voltage under drive | at least 0 V | 0.029 V | -0.31 V | tt | -0.31 to -0.23 V | missed, pending |
 | cascode feed headroom below VCC | at least 0.2 V | 0.39 V | 0.39 V | slow_hot | 0.39 to 0.62 V | met |
 | reference headroom below VCC | at least 0.3 V | 0.51 V | 0.52 V | slow_cold | 0.52 to 1.03 V | met |
+
+The two model rows come from `signoff sim signoff/pa_driver.toml model
+--corner C` at each corner on the same extracted core, outside that run.
+`doc/model.md` describes the model and its fit.
 
 ![S21, S22 and pad network loss at the five corners](doc/sparam.png)
 

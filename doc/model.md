@@ -1,0 +1,133 @@
+# Behavioural model of the driver
+
+The Verilog-A model `pa_driver_model` (`model/pa_driver.va`, ports `rfin pad
+vss`) is the driver as two stages in cascade that share one inner node,
+`mid`, which stands for the interstage node `dout` of the top netlist. The
+driver stage runs from `rfin` to `mid` and holds the input match and the
+driver. The output stage runs from `mid` to `pad` and holds the cascode, its
+collector network, its straps and the pad network with the pad protection.
+OpenVAF compiles it, and it is continuous-time only.
+
+## Equations
+
+Each stage is its two-port Y matrix at the fit frequency (60 GHz), with port
+currents into the stage:
+
+- I1 = Y11 V1 + Y12 V2
+- I2 = F(Y21 V1) + Y22 V2
+
+A self admittance (Y11, Y22) is G + jwC + 1/(jwL), where L = 0 leaves the coil
+out. A transfer admittance (Y12, Y21) is G + jwC, and its C may be negative.
+The two coils at `mid` are one branch of their parallel value, because two
+ideal coils in parallel leave the DC solution singular.
+
+The forward current goes through the Rapp law
+
+F(x) = x / (1 + |x / Isat|^(2p))^(1/(2p))
+
+with saturation current Isat and knee sharpness p. At small signal F(x) = x,
+so the 60 GHz gain of the model is exactly the cascade of the two fitted Y
+matrices between 50 ohm ports.
+
+## Parameters
+
+Each name below carries the prefix `driver_` or `output_`.
+
+| parameter | unit | fitted from |
+|---|---|---|
+| `input_conductance_s` | S | Re Y11 at 60 GHz |
+| `input_capacitance_f`, `input_inductance_h` | F, H | Im Y11 and its slope at 60 GHz |
+| `reverse_conductance_s`, `reverse_capacitance_f` | S, F | Y12 at 60 GHz |
+| `forward_conductance_s`, `forward_capacitance_f` | S, F | Y21 at 60 GHz |
+| `output_conductance_s` | S | Re Y22 at 60 GHz |
+| `output_capacitance_f`, `output_inductance_h` | F, H | Im Y22 and its slope at 60 GHz |
+| `saturation_current_a` | A | the stage's compression curve |
+| `knee_sharpness` | 1 | the stage's compression curve, within 0.5 to 20 |
+
+## Fit
+
+The model testbench (`model` in `signoff/pa_driver.toml`, `python3 -m
+model.bench`) runs the blocks at the corner, fits the card and simulates the
+compiled model. Every block run has the whole bias mirror on the bench
+supply and reference of the other testbenches, and both stages present, so
+that the mirror and VCC carry their real DC loads. The top netlist is read
+without its leaf includes, so the extracted output stage and pad protection
+from `$SIGNOFF_NETLIST` are the only copies, and the signal path is cut at
+`dout` into a driver side and an output side.
+
+- The output stage's Y comes from an S-parameter sweep of 50 to 70 GHz in
+  0.5 GHz steps, from `dout` to the pad, with the driver idle and terminated
+  in 50 ohm. The 100 pF DC blocks of the ports are taken out of the measured
+  matrix.
+- The driver's Y comes from the same sweep from `rfin` to `dout`, with the
+  output stage and the pad network on `dout` and the pad into 50 ohm. The
+  output stage's input admittance under that load, from its own run, is then
+  taken off the driver's Y22. Loaded so, the driver's Y holds the coupling
+  of the output stage back into it through VCC and the bias mirror, which
+  the interstage node alone does not carry.
+- C and L of a self admittance solve B = wC - 1/(wL) and dB/dw = C +
+  1/(w^2 L) at 60 GHz, the slope by central difference over 59.5 and 60.5
+  GHz. Where one of them comes out negative it is set to zero, and the other
+  matches B alone.
+- Each stage's compression curve is a set of short 60 GHz transients from a
+  50 ohm source, 0.2 ns to settle and 6 periods to read. The driver is loaded
+  by the output stage with its collector network and the pad into 50 ohm, but
+  without the pad protection, which makes each transient several times
+  longer. The output stage drives the pad network into 50 ohm.
+- The drive of a level is |Y21| times the fundamental at the stage's input,
+  and its ratio is the stage's voltage gain over that at the weakest level.
+  Isat and p minimise the dB error between that ratio and the describing
+  function of the Rapp law on a sine, over the levels compressed by at most
+  4 dB. A curve that never compresses by 1 dB, or a fit worse than 0.5 dB
+  rms, fails the testbench.
+
+The card is written to `model_card.sp` in the run folder as `.model
+pa_driver_fit pa_driver_model`. The testbench then compiles the model there,
+and prints its 50 ohm gain at 60 GHz (`gain_db`), its OP1dB from a stepped
+transient (`op1db_dbm`), the whole driver's S21 from its own sweep
+(`driver_s21_db`) and `gain_error_db`, the magnitude of their difference. The
+whole driver's sweep is used for that comparison only. The testbench fails
+when the compiled model departs from the cascade of its card by more than
+0.01 dB.
+
+## What it leaves out
+
+- Coupling between the stages other than through `mid`, except as the
+  loaded driver run folds it into the driver's Y. The output stage's 60 GHz
+  current on VCC reaches the driver through its collector feed and through
+  the bias mirror that feeds its base. With the driver's Y taken with the
+  output stage idle instead, the cascade misses the driver's S21 by up to
+  0.55 dB (`cascade_alone_db`, `doc/notes/model-supply-coupling.md`). The
+  coupling at large signal is left out.
+- Frequency dependence away from 60 GHz beyond one C and one L on each self
+  admittance. Transfer admittances are fitted at 60 GHz alone.
+- AM-PM conversion, harmonics, DC shift of the bias under drive and the
+  compression of the input and output admittances. Only the forward current
+  compresses.
+- Noise, temperature and supply. A card holds one corner.
+
+## Results
+
+Extracted output stage and pad protection, `signoff sim
+signoff/pa_driver.toml model --corner C`:
+
+| corner | driver S21 | model gain | gain error | model OP1dB |
+|---|---|---|---|---|
+| tt | 15.852 dB | 15.852 dB | 0.000 dB | 7.56 dBm |
+| slow_hot | 13.328 dB | 13.324 dB | 0.004 dB | 6.10 dBm |
+| slow_cold | 15.676 dB | 15.671 dB | 0.005 dB | 5.82 dBm |
+| fast_cold | 17.962 dB | 17.962 dB | 0.001 dB | 7.99 dBm |
+| fast_hot | 16.348 dB | 16.347 dB | 0.000 dB | 8.30 dBm |
+
+A corner takes 2.2 to 3.6 minutes on one core, most of it in the two
+compression runs (`driver_levels`, `output_levels`). Every run log prints the
+HBT thermal NaN message once and, at slow_hot, slow_cold and fast_hot, the
+kit's rppd vmax warning, all at operating points, none inside a transient
+step. The testbench fails on a warning that stands inside a transient.
+
+The model's OP1dB is 5.82 to 8.30 dBm, where the compression testbench
+gives the driver 4.69 to 7.03 dBm on the same core (extracted figures in the
+README), so the model reads 1.41 dB high at slow_hot. Its compression comes
+from each stage's curve read 0.2 ns after the drive starts, with the output
+stage driven from 50 ohm, and only the forward current compresses. The model
+should therefore not stand in for the driver's own compression figures.
