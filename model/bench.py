@@ -22,16 +22,24 @@ BLOCK_OHM = 50.0
 DC_BLOCK_F = 100e-12
 BOTH_BLOCKED = (DC_BLOCK_F, DC_BLOCK_F)
 
-# Each level settles for 0.2 ns and is read over the 6 periods after that.
+# The model's levels are short runs of their own, each read over the 6
+# periods after 0.2 ns.
 SETTLE_S = 0.2e-9
 READ_PERIODS = 6
 STOP_S = SETTLE_S + READ_PERIODS / FUNDAMENTAL_HZ
 RECORD_FROM_S = 0.18e-9
 
+# The blocks' bias drifts under drive with a time constant near 0.2 ns, so
+# their levels are one staircase of 24 periods a step in a single transient.
+# Each step starts from the drift of the one below, and is read over its last
+# 6 periods.
+STAIR_PERIODS = 24
+STAIR_S = STAIR_PERIODS / FUNDAMENTAL_HZ
+
 # Available input power of each level in dBm. Each list reaches at least 1 dB
 # of compression of its stage at every corner.
-DRIVER_LEVELS = (-30, -20, -15, -12, -9, -6, -3, 0, 3)
-OUTPUT_LEVELS = (-25, -15, -10, -6, -2, 1, 4, 6, 8)
+DRIVER_LEVELS = (-30, -15, -12, -9, -6, -3, 0, 3)
+OUTPUT_LEVELS = (-25, -10, -6, -2, 1, 4, 6, 8)
 MODEL_LEVELS = (-30, *range(-24, 5))
 
 # A Rapp fit further off its curve than this leaves the model's compression
@@ -168,6 +176,29 @@ def level_control(name, levels, probes):
     return "\n".join(lines)
 
 
+def staircase_source(levels):
+    """Sine sources in series from s1 to ground, each adding the next level's amplitude at its step."""
+    amplitudes = [np.sqrt(8 * BLOCK_OHM * 1e-3 * 10 ** (power / 10)) for power in levels]
+    if any(later <= earlier for earlier, later in zip(amplitudes, amplitudes[1:])):
+        raise MeasurementError("staircase levels must rise")
+    lines = []
+    for index, amplitude in enumerate(amplitudes):
+        increment = amplitude - (amplitudes[index - 1] if index else 0)
+        start = "s1" if index == 0 else f"stair{index}"
+        end = "0" if index == len(amplitudes) - 1 else f"stair{index + 1}"
+        lines.append(f"Vstep{index:02d} {start} {end} dc 0 sin(0 {increment:.6e} {FUNDAMENTAL_HZ:g} "
+                     f"{index * STAIR_S:.9e})")
+    return "\n".join(lines) + "\n"
+
+
+def staircase_control(name, levels, probes):
+    return "\n".join([
+        ".control", "set num_threads=1", f"save {' '.join(f'v({probe})' for probe in probes)}",
+        f"tran 0.25p {len(levels) * STAIR_S:.9e} 0 0.25p",
+        *[f"wrdata {name}_{probe}.dat v({probe})" for probe in probes],
+        ".endc", ".end", ""])
+
+
 def driver_terminations():
     return """
 * DRIVER SIDE, TERMINATED
@@ -251,7 +282,7 @@ Vp2 p2 0 dc 0 ac 0 portnum 2 z0 50
 
 def driver_levels_deck(includes):
     # The pad protection is left out of the driver's load, because it makes
-    # each transient several times longer and hardly moves the output
+    # the transient several times longer and hardly moves the output
     # stage's input admittance behind the cascode.
     return (common("model_driver_levels: driver at 60 GHz into the output stage, stepped through compression",
                    *includes)
@@ -259,12 +290,11 @@ def driver_levels_deck(includes):
 xpath rfin dout dout pad vb_driver vb_output vb_cascode vcc 0 signal_path_bare
 
 * SOURCE AND LOAD
-Vs s1 0 dc 0 sin(0 1m 60e9)
 Rs s1 p1 50
 Cblk1 p1 rfin 100p
 Cblk2 pad p2 100p
 Rload p2 0 50
-""" + level_control("driver", DRIVER_LEVELS, ("rfin", "dout")))
+""" + staircase_source(DRIVER_LEVELS) + staircase_control("driver", DRIVER_LEVELS, ("rfin", "dout")))
 
 
 def output_levels_deck(includes):
@@ -274,12 +304,12 @@ def output_levels_deck(includes):
 xpath rfin dout dout_out pad vb_driver vb_output vb_cascode vcc 0 signal_path_split
 
 * SOURCE AND LOAD
-Vs s1 0 dc 0 sin(0 1m 60e9)
 Rs s1 p1 50
 Cblk1 p1 dout_out 100p
 Cblk2 pad p2 100p
 Rload p2 0 50
-""" + driver_terminations() + level_control("output", OUTPUT_LEVELS, ("dout_out", "pad")))
+""" + driver_terminations() + staircase_source(OUTPUT_LEVELS)
+            + staircase_control("output", OUTPUT_LEVELS, ("dout_out", "pad")))
 
 
 def model_sweep_deck():
@@ -393,6 +423,21 @@ def curve(folder, name, levels, probes):
     return amplitudes
 
 
+def staircase_curve(folder, name, levels, probes):
+    """Fundamental amplitude at each probe over the last periods of each step."""
+    amplitudes = np.zeros((len(levels), len(probes)))
+    for column, probe in enumerate(probes):
+        moments, voltage = read_record(folder / f"{name}_{probe}.dat")
+        require_end(moments, len(levels) * STAIR_S)
+        for index in range(len(levels)):
+            inside = moments <= (index + 1) * STAIR_S * (1 + 1e-9)
+            amplitudes[index, column] = fundamental(moments[inside], voltage[inside], FUNDAMENTAL_HZ,
+                                                    periods=READ_PERIODS)
+    if np.any(amplitudes <= 0):
+        raise MeasurementError(f"{name}: a level has no signal at the fundamental")
+    return amplitudes
+
+
 def stage_compression(amplitudes, forward):
     """Drive of the forward current and gain ratio to the weakest level, for the Rapp fit."""
     gain = amplitudes[:, 1] / amplitudes[:, 0]
@@ -443,9 +488,9 @@ def measure(folder):
     simulate(folder, "driver_levels", driver_levels_deck(includes))
     simulate(folder, "output_levels", output_levels_deck(includes))
     driver_drive, driver_ratio = stage_compression(
-        curve(folder, "driver", DRIVER_LEVELS, ("rfin", "dout")), y_driver[1, 0])
+        staircase_curve(folder, "driver", DRIVER_LEVELS, ("rfin", "dout")), y_driver[1, 0])
     output_drive, output_ratio = stage_compression(
-        curve(folder, "output", OUTPUT_LEVELS, ("dout_out", "pad")), y_output[1, 0])
+        staircase_curve(folder, "output", OUTPUT_LEVELS, ("dout_out", "pad")), y_output[1, 0])
     print_curve("driver", DRIVER_LEVELS, driver_drive, driver_ratio)
     print_curve("output", OUTPUT_LEVELS, output_drive, output_ratio)
 

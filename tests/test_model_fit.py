@@ -233,3 +233,31 @@ def test_warnings_sorted_by_place(cases):
     assert list(at_operating_point.values()) == [1]
     assert "vmax" in next(iter(at_operating_point))
     assert len(in_transient) == 1 and "timestep too small" in in_transient[0]
+
+
+# STAIRCASE
+def write_staircase(folder, name, probe, amplitudes, phase=0.3):
+    period = 1 / bench.FUNDAMENTAL_HZ
+    moments = np.arange(0, len(amplitudes) * bench.STAIR_S + period / 512, period / 128)
+    step = np.minimum((moments / bench.STAIR_S).astype(int), len(amplitudes) - 1)
+    voltage = np.array(amplitudes)[step] * np.sin(2 * np.pi * bench.FUNDAMENTAL_HZ * moments + phase)
+    np.savetxt(folder / f"{name}_{probe}.dat", np.column_stack([moments, voltage]))
+
+
+def test_staircase_curve_reads_each_step(tmp_path):
+    write_staircase(tmp_path, "driver", "rfin", [0.01, 0.1, 0.3])
+    write_staircase(tmp_path, "driver", "dout", [0.05, 0.4, 0.6], phase=-1.0)
+    amplitudes = bench.staircase_curve(tmp_path, "driver", (-30, -10, 0), ("rfin", "dout"))
+    assert np.allclose(amplitudes, [[0.01, 0.05], [0.1, 0.4], [0.3, 0.6]], rtol=1e-2)
+
+
+def test_staircase_curve_of_short_record(tmp_path):
+    write_staircase(tmp_path, "driver", "rfin", [0.01, 0.1])
+    write_staircase(tmp_path, "driver", "dout", [0.05, 0.4])
+    with pytest.raises(MeasurementError):
+        bench.staircase_curve(tmp_path, "driver", (-30, -10, 0), ("rfin", "dout"))
+
+
+def test_staircase_source_must_rise():
+    with pytest.raises(MeasurementError):
+        bench.staircase_source((-30, -10, -20))

@@ -69,10 +69,13 @@ from `$SIGNOFF_NETLIST` are the only copies, and the signal path is cut at
   1/(w^2 L) at 60 GHz, the slope by central difference over 59.5 and 60.5
   GHz. Where one of them comes out negative it is set to zero, and the other
   matches B alone.
-- Each stage's compression curve is a set of short 60 GHz transients from a
-  50 ohm source, 0.2 ns to settle and 6 periods to read. The driver is loaded
-  by the output stage with its collector network and the pad into 50 ohm, but
-  without the pad protection, which makes each transient several times
+- Each stage's compression curve is one 60 GHz transient from a 50 ohm
+  source whose amplitude rises in a staircase, 24 periods (0.4 ns) a step,
+  each step read over its last 6 periods. Under drive the bias drifts with a
+  time constant near 0.2 ns, and each step starts from the drift of the one
+  below it (`doc/notes/model-compression-window.md`). The driver is loaded by
+  the output stage with its collector network and the pad into 50 ohm, but
+  without the pad protection, which makes the transient several times
   longer. The output stage drives the pad network into 50 ohm.
 - The drive of a level is |Y21| times the fundamental at the stage's input,
   and its ratio is the stage's voltage gain over that at the weakest level.
@@ -101,9 +104,9 @@ when the compiled model departs from the cascade of its card by more than
   coupling at large signal is left out.
 - Frequency dependence away from 60 GHz beyond one C and one L on each self
   admittance. Transfer admittances are fitted at 60 GHz alone.
-- AM-PM conversion, harmonics, DC shift of the bias under drive and the
-  compression of the input and output admittances. Only the forward current
-  compresses.
+- AM-PM conversion, harmonics and the compression of the input and output
+  admittances. Only the forward current compresses, and the bias drift under
+  drive enters only through the stages' measured curves.
 - Noise, temperature and supply. A card holds one corner.
 
 ## Results
@@ -113,21 +116,28 @@ signoff/pa_driver.toml model --corner C`:
 
 | corner | driver S21 | model gain | gain error | model OP1dB |
 |---|---|---|---|---|
-| tt | 15.852 dB | 15.852 dB | 0.000 dB | 7.56 dBm |
-| slow_hot | 13.328 dB | 13.324 dB | 0.004 dB | 6.10 dBm |
-| slow_cold | 15.676 dB | 15.671 dB | 0.005 dB | 5.82 dBm |
-| fast_cold | 17.962 dB | 17.962 dB | 0.001 dB | 7.99 dBm |
-| fast_hot | 16.348 dB | 16.347 dB | 0.000 dB | 8.30 dBm |
+| tt | 15.852 dB | 15.852 dB | 0.000 dB | 7.09 dBm |
+| slow_hot | 13.328 dB | 13.324 dB | 0.004 dB | 5.75 dBm |
+| slow_cold | 15.676 dB | 15.671 dB | 0.005 dB | 5.71 dBm |
+| fast_cold | 17.962 dB | 17.962 dB | 0.001 dB | 7.72 dBm |
+| fast_hot | 16.348 dB | 16.347 dB | 0.000 dB | 7.73 dBm |
 
-A corner takes 2.2 to 3.6 minutes on one core, most of it in the two
+A corner takes 2.7 to 3.3 minutes on one core, most of it in the two
 compression runs (`driver_levels`, `output_levels`). Every run log prints the
 HBT thermal NaN message once and, at slow_hot, slow_cold and fast_hot, the
 kit's rppd vmax warning, all at operating points, none inside a transient
 step. The testbench fails on a warning that stands inside a transient.
 
-The model's OP1dB is 5.82 to 8.30 dBm, where the compression testbench
+The model's OP1dB is 5.71 to 7.73 dBm, where the compression testbench
 gives the driver 4.69 to 7.03 dBm on the same core (extracted figures in the
-README), so the model reads 1.41 dB high at slow_hot. Its compression comes
-from each stage's curve read 0.2 ns after the drive starts, with the output
-stage driven from 50 ohm, and only the forward current compresses. The model
-should therefore not stand in for the driver's own compression figures.
+README), so the model reads 1.06 dB high at slow_hot. Its stages' curves are
+read 0.4 ns into each step, the output stage's from a 50 ohm source, and the
+driver's without the pad protection in its load. Only the forward current
+compresses. The model should therefore not stand in for the driver's own
+compression figures.
+
+With the planted interstage slip (`tests/faults/interstage_cap.patch`, the
+interstage plate drawn 4.4 um long), the model's gain reads 8.58 dB at
+slow_hot against a driver S21 of 8.59 dB, and 10.67 dB at tt, so the
+model_s21 row catches it at slow_hot (`signoff sim` on a patched scratch
+copy).
