@@ -17,21 +17,22 @@ class RuleError(SystemExit):
         super().__init__(message)
 
 
-def carries(layer, width, current, table=MA_PER_UM, what=""):
-    """Fail unless a line of this width carries the current in mA."""
+def allowance(layer, amount, current, table, what, saying):
+    """The current in mA that amount of a layer may carry; fails below current."""
     if layer not in table:
         raise RuleError(f"no current rule for {layer}")
-    allowed = width * table[layer]
+    allowed = amount * table[layer]
     if allowed < current - 1e-9:
-        raise RuleError(f"{what + ': ' if what else ''}{layer} {width:.2f} um carries {allowed:.1f} mA, under {current} mA")
+        raise RuleError(f"{what + ': ' if what else ''}{saying} {allowed:.1f} mA, under {current} mA")
     return allowed
+
+
+def carries(layer, width, current, table=MA_PER_UM, what=""):
+    """Fail unless a line of this width carries the current in mA."""
+    return allowance(layer, width, current, table, what, f"{layer} {width:.2f} um carries")
 
 
 def cuts(layer, count, current, table=MA_PER_CUT, what=""):
     """Fail unless count cuts carry the current in mA; returns the count."""
-    if layer not in table:
-        raise RuleError(f"no current rule for {layer}")
-    allowed = count * table[layer]
-    if allowed < current - 1e-9:
-        raise RuleError(f"{what + ': ' if what else ''}{count} {layer} carry {allowed:.1f} mA, under {current} mA")
+    allowance(layer, count, current, table, what, f"{count} {layer} carry")
     return count
