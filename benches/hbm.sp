@@ -43,10 +43,13 @@ save xpd.xpath.coll xns.xpath.coll xpd.xpath.xout.mid xns.xpath.xout.mid
 
 * LOWER LEVELS
 * The peaks come within the 2 ns rise and the first nanoseconds of the decay,
-* so each lower level runs a 6 ns window.
+* so each lower level runs a 6 ns window. The pad records of the claimed level
+* and of 2 kV are kept for the datasheet's discharge curves.
 alterparam hbm_kv = 0.25
 reset
 tran 40p 6n uic
+wrdata hbm_pd_0p25kv.dat v(pad_pd)
+wrdata hbm_ns_0p25kv.dat v(pad_ns)
 let peak = vecmax(v(pad_pd))
 echo "pd_peak_v_0p25kv = $&peak"
 let peak = -vecmin(v(pad_ns))
@@ -97,6 +100,8 @@ alterparam hbm_kv = 2
 reset
 tran 50p 12n uic
 linearize
+wrdata hbm_pd_2kv.dat v(pad_pd)
+wrdata hbm_ns_2kv.dat v(pad_ns)
 
 * PEAK PAD VOLTAGE
 let pd_peak = vecmax(v(pad_pd))
