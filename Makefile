@@ -5,7 +5,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 BENCH ?= sparam
 CORNER ?= tt
 
-.PHONY: model setup sizing test signoff sim crossings plots tradeoff compression-long gds gds-output_stage gds-pad_protection straps straps-check plate-probe pictures clean
+.PHONY: model setup sizing test signoff sim crossings plots datasheet tradeoff compression-long gds gds-output_stage gds-pad_protection straps straps-check plate-probe pictures clean
 
 setup: build/.requirements
 
@@ -43,6 +43,13 @@ crossings: setup
 
 plots: setup
 	$(PYTHON) doc/plots.py
+
+# The datasheet's generated tables and its curves, from the folder of a whole
+# sign-off run of the driver. DATASHEET_ARGS can name an hbm run folder with
+# the pad records (--hbm FOLDER --hbm-name TEXT) when the run predates them.
+RUN ?= build/signoff/pa_driver
+datasheet: setup
+	$(PYTHON) doc/datasheet.py $(RUN) $(DATASHEET_ARGS)
 
 tradeoff: setup
 	$(PYTHON) -m sizing.diode_scale --scale --plot doc/diode_tradeoff.png

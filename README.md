@@ -275,6 +275,9 @@ testbench on the extracted pad protection's 180 single-finger devices, and
 each drawn block's under a minute.
 `make sim BENCH=sparam CORNER=tt` runs one testbench at one corner, and
 `make sizing` writes the device tables of `sizing/` to `build/sizing/`.
+`make datasheet RUN=FOLDER` writes the generated tables of `doc/datasheet.md`
+and its curves from the folder of a whole sign-off run of the driver
+(`build/signoff/pa_driver` unless named).
 Three targets stay out of CI: `make tradeoff` sweeps the pad diodes' size,
 `make crossings` runs the shortest testbenches at corner crossings, and
 `make compression-long CORNER=C` reads the strongest compression levels
