@@ -5,7 +5,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 BENCH ?= sparam
 CORNER ?= tt
 
-.PHONY: model setup sizing test signoff sim crossings plots tradeoff compression-long gds gds-output_stage gds-pad_protection straps straps-check plate-probe pictures clean
+.PHONY: model model-card model-amam model-ip3 model-band model-records setup sizing test signoff sim crossings plots tradeoff compression-long gds gds-output_stage gds-pad_protection straps straps-check plate-probe pictures clean
 
 setup: build/.requirements
 
@@ -19,7 +19,7 @@ sizing: setup
 	$(PYTHON) -m sizing.diode_cj
 	$(PYTHON) -m sizing.diode_tau
 
-test: setup gds
+test: setup gds model
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs, the drawn blocks first, and the target fails if
@@ -34,6 +34,33 @@ model: build/model/pa_driver.osdi
 build/model/pa_driver.osdi: model/pa_driver.va
 	mkdir -p build/model
 	openvaf $< -o $@
+
+# Records on the model: AM-AM and AM-PM, a two-tone intercept and the band at
+# 60 GHz, which a transistor transient cannot afford in CI. They read the model
+# testbench's card for CORNER from MODEL_RUN, and fail if it is not there;
+# MODEL_CARD names a card file instead. model-card runs the model testbench
+# into MODEL_RUN, and its status is ignored because signoff sim exits non-zero
+# when a row is missed while the card is still written.
+MODEL_RUN ?= build/model-card/$(CORNER)
+MODEL_CARD ?=
+RECORDS ?= build/model-records/$(CORNER)
+FIGURES ?= $(RECORDS)
+RECORD = $(PYTHON) -m model.records --corner $(CORNER) --out $(RECORDS) --figures $(FIGURES) \
+	$(if $(MODEL_CARD),--card $(MODEL_CARD),--run $(MODEL_RUN))
+
+model-card: setup
+	-signoff sim $(CONFIG) model --corner $(CORNER) --out $(MODEL_RUN)
+
+model-amam: setup model
+	$(RECORD) amam
+
+model-ip3: model-amam
+	$(RECORD) ip3
+
+model-band: model-amam
+	$(RECORD) band
+
+model-records: model-amam model-ip3 model-band
 
 sim: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
