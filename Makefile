@@ -48,7 +48,7 @@ FIGURES ?= $(RECORDS)
 RECORD = $(PYTHON) -m model.records --corner $(CORNER) --out $(RECORDS) --figures $(FIGURES) \
 	$(if $(MODEL_CARD),--card $(MODEL_CARD),--run $(MODEL_RUN))
 
-model-card: setup
+model-card: setup gds
 	-signoff sim $(CONFIG) model --corner $(CORNER) --out $(MODEL_RUN)
 
 model-amam: setup model

@@ -362,14 +362,15 @@ def main(arguments=None):
     parser.add_argument("record", choices=["amam", "ip3", "band"])
     parser.add_argument("--corner", default="tt", choices=CORNERS)
     parser.add_argument("--card", help="a model card file, in place of the model testbench's")
-    parser.add_argument("--run", default="build/signoff/pa_driver.sim.model",
-                        help="signoff run folder of the model testbench")
+    parser.add_argument("--run", help="signoff run folder of the model testbench, "
+                        "build/model-card/CORNER if not given")
     parser.add_argument("--out", required=True, help="folder of the records")
     parser.add_argument("--figures", help="folder for the plot, the records folder if not given")
     options = parser.parse_args(arguments)
 
     try:
-        card = check_card(options.card) if options.card else find_card(options.run, options.corner)
+        run = options.run or f"build/model-card/{options.corner}"
+        card = check_card(options.card) if options.card else find_card(run, options.corner)
         source = (f"card {options.card}" if options.card
                   else f"model testbench card {card}")
         out = Path(options.out)

@@ -278,7 +278,10 @@ each drawn block's under a minute.
 Three targets stay out of CI: `make tradeoff` sweeps the pad diodes' size,
 `make crossings` runs the shortest testbenches at corner crossings, and
 `make compression-long CORNER=C` reads the strongest compression levels
-over a window five times longer.
+over a window five times longer. The long records on the model
+(`make model-records CORNER=C`, AM-AM and AM-PM, a two-tone intercept and the
+band at 60 GHz) stay out of CI as well, and are described in
+`doc/model-records.md`.
 
 ## Blocks
 
