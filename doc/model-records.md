@@ -35,8 +35,8 @@ A target fails when ngspice fails, when its log holds a warning that is not on
 the short list of known notes in `model/records.py`, when a record stops
 short, when the last window of a single-tone run differs from the one before
 it by more than 0.01 dB or 0.1 deg, when the sweep does not reach 10 dB past
-IP1dB, and (`model-ip3`) when a side's third-order products do not rise
-3 +- 0.2 dB per dB of the tones' slope.
+IP1dB, and (`model-ip3`) when the slope of a side's third-order products is
+more than 0.2 away from three times the slope of the tones.
 
 ### Measurement details
 
