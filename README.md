@@ -280,10 +280,16 @@ testbench on the extracted pad protection's 180 single-finger devices, and
 each drawn block's under a minute.
 `make sim BENCH=sparam CORNER=tt` runs one testbench at one corner, and
 `make sizing` writes the device tables of `sizing/` to `build/sizing/`.
+`make datasheet RUN=FOLDER` writes the generated tables of `doc/datasheet.md`
+and its curves from the folder of a whole sign-off run of the driver
+(`build/signoff/pa_driver` unless named).
 Three targets stay out of CI: `make tradeoff` sweeps the pad diodes' size,
 `make crossings` runs the shortest testbenches at corner crossings, and
 `make compression-long CORNER=C` reads the strongest compression levels
-over a window five times longer.
+over a window five times longer. The long records on the model
+(`make model-records CORNER=C`, AM-AM and AM-PM, a two-tone intercept and the
+band at 60 GHz) stay out of CI as well, and are described in
+`doc/model-records.md`.
 
 ## Blocks
 
