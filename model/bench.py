@@ -498,13 +498,15 @@ def measure(folder):
     parameters = {}
     parameters.update(fit.stage_parameters("driver", y_driver, slope_driver))
     parameters.update(fit.stage_parameters("output", y_output, slope_output))
-    driver_saturation, driver_sharpness, driver_misfit = fit.fit_rapp(driver_drive, driver_ratio)
-    output_saturation, output_sharpness, output_misfit = fit.fit_rapp(output_drive, output_ratio)
+    driver_saturation, driver_sharpness, driver_soft, driver_misfit = fit.fit_rapp(driver_drive, driver_ratio)
+    output_saturation, output_sharpness, output_soft, output_misfit = fit.fit_rapp(output_drive, output_ratio)
     for name, misfit in (("driver", driver_misfit), ("output", output_misfit)):
         if misfit > MAX_FIT_RMS_DB:
             raise MeasurementError(f"{name}: the Rapp law misses the compression curve by {misfit:.2f} dB rms")
     parameters.update(driver_saturation_current_a=driver_saturation, driver_knee_sharpness=driver_sharpness,
-                      output_saturation_current_a=output_saturation, output_knee_sharpness=output_sharpness)
+                      driver_soft_saturation_current_a=driver_soft,
+                      output_saturation_current_a=output_saturation, output_knee_sharpness=output_sharpness,
+                      output_soft_saturation_current_a=output_soft)
     fit.write_card(folder / "model_card.sp", parameters)
     cascade_db = fit.gain_db(fit.cascade(y_driver, y_output))
 
@@ -531,9 +533,11 @@ def measure(folder):
         "output_gain_db": (fit.gain_db(y_output), ".3f"),
         "driver_saturation_ma": (driver_saturation * 1e3, ".3f"),
         "driver_knee_sharpness": (driver_sharpness, ".3f"),
+        "driver_soft_saturation_ma": (driver_soft * 1e3, ".3f"),
         "driver_fit_rms_db": (driver_misfit, ".3f"),
         "output_saturation_ma": (output_saturation * 1e3, ".3f"),
         "output_knee_sharpness": (output_sharpness, ".3f"),
+        "output_soft_saturation_ma": (output_soft * 1e3, ".3f"),
         "output_fit_rms_db": (output_misfit, ".3f"),
     }
 

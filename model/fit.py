@@ -12,6 +12,7 @@ LEAST_DROP_DB = 1.0  # a curve that never compresses this far fixes no knee
 
 SHARPNESS_RANGE = (0.5, 20.0)  # the model's own bounds on the knee sharpness
 PHASE_POINTS = 512
+SOFT_SPAN = 30.0  # the soft saturation current's range over the strongest drive
 
 
 # TWO-PORT ALGEBRA
@@ -136,27 +137,33 @@ def rapp(x, saturation, sharpness):
     return x / (1 + np.abs(x / saturation) ** (2 * sharpness)) ** (1 / (2 * sharpness))
 
 
-def describing_gain(amplitude, saturation, sharpness):
-    """Fundamental out over amplitude in of the Rapp law on a sine, for each amplitude."""
+def forward_law(x, saturation, sharpness, soft=np.inf):
+    """The model's forward current: the soft law of sharpness 1, then the knee."""
+    return rapp(rapp(x, soft, 1.0), saturation, sharpness)
+
+
+def describing_gain(amplitude, saturation, sharpness, soft=np.inf):
+    """Fundamental out over amplitude in of the forward law on a sine, for each amplitude."""
     amplitude = np.atleast_1d(np.asarray(amplitude, dtype=float))
     phase = 2 * np.pi * (np.arange(PHASE_POINTS) + 0.5) / PHASE_POINTS
     sine = np.sin(phase)
-    output = rapp(amplitude[:, None] * sine[None, :], saturation, sharpness)
+    output = forward_law(amplitude[:, None] * sine[None, :], saturation, sharpness, soft)
     return 2 * np.mean(output * sine[None, :], axis=1) / amplitude
 
 
-def _misfit(drive, ratio_db, saturation, sharpness):
-    model_db = 20 * np.log10(describing_gain(drive, saturation, sharpness))
+def _misfit(drive, ratio_db, saturation, sharpness, soft):
+    model_db = 20 * np.log10(describing_gain(drive, saturation, sharpness, soft))
     return float(np.sum((model_db - ratio_db) ** 2))
 
 
 def fit_rapp(drive, ratio):
-    """Saturation current and knee sharpness from a stage's compression curve.
+    """Knee saturation current, knee sharpness and soft saturation current from a compression curve.
 
     drive is the amplitude of the forward current that the linear stage would
     give (|Y21| times the input amplitude), ratio the stage's voltage gain at
     that level over its gain at the weakest level. A grid search is refined by
-    shrinking steps in log(saturation) and sharpness.
+    shrinking steps in the logarithms of the two currents and in sharpness.
+    Returns the three and the rms misfit in dB.
     """
     drive = np.asarray(drive, dtype=float)
     ratio = np.asarray(ratio, dtype=float)
@@ -180,28 +187,37 @@ def fit_rapp(drive, ratio):
     keep[: np.argmax(drop >= LEAST_DROP_DB) + 1] = True
     drive, ratio_db = drive[keep], ratio_db[keep]
 
+    # The soft current runs from the strongest drive, where it would set the
+    # whole curve, to SOFT_SPAN times it, where its cubic term is below 0.01 dB.
     low, high = SHARPNESS_RANGE
+    soft_low, soft_high = np.log(drive.max()), np.log(drive.max() * SOFT_SPAN)
     best = None
-    for log_saturation in np.linspace(np.log(drive.min()), np.log(drive.max()) + np.log(10), 61):
-        for sharpness in np.geomspace(low, high, 41):
-            misfit = _misfit(drive, ratio_db, np.exp(log_saturation), sharpness)
-            if best is None or misfit < best[0]:
-                best = (misfit, log_saturation, sharpness)
+    for log_soft in np.linspace(soft_low, soft_high, 16):
+        for log_saturation in np.linspace(np.log(drive.min()), np.log(drive.max()) + np.log(10), 31):
+            for sharpness in np.geomspace(low, high, 21):
+                misfit = _misfit(drive, ratio_db, np.exp(log_saturation), sharpness, np.exp(log_soft))
+                if best is None or misfit < best[0]:
+                    best = (misfit, log_saturation, sharpness, log_soft)
 
-    misfit, log_saturation, sharpness = best
-    log_step, sharpness_step = 0.1, 0.1 * sharpness
-    for _ in range(60):
+    misfit, log_saturation, sharpness, log_soft = best
+    log_step, sharpness_step, soft_step = 0.1, 0.1 * sharpness, 0.2
+    for _ in range(80):
         moved = False
-        for d_log, d_sharp in ((log_step, 0), (-log_step, 0), (0, sharpness_step), (0, -sharpness_step)):
+        for d_log, d_sharp, d_soft in ((log_step, 0, 0), (-log_step, 0, 0), (0, sharpness_step, 0),
+                                       (0, -sharpness_step, 0), (0, 0, soft_step), (0, 0, -soft_step)):
             trial_sharpness = min(max(sharpness + d_sharp, low), high)
-            trial = _misfit(drive, ratio_db, np.exp(log_saturation + d_log), trial_sharpness)
+            trial_soft = min(max(log_soft + d_soft, soft_low), soft_high)
+            trial = _misfit(drive, ratio_db, np.exp(log_saturation + d_log), trial_sharpness, np.exp(trial_soft))
             if trial < misfit:
-                misfit, log_saturation, sharpness = trial, log_saturation + d_log, trial_sharpness
+                misfit, log_saturation, sharpness, log_soft = (trial, log_saturation + d_log,
+                                                                trial_sharpness, trial_soft)
                 moved = True
         if not moved:
             log_step /= 2
             sharpness_step /= 2
-    return float(np.exp(log_saturation)), float(sharpness), float(np.sqrt(misfit / drive.size))
+            soft_step /= 2
+    return (float(np.exp(log_saturation)), float(sharpness), float(np.exp(log_soft)),
+            float(np.sqrt(misfit / drive.size)))
 
 
 # MODEL CARD

@@ -12,8 +12,9 @@ module pa_driver_model(rfin, pad, vss);
     //   I2 = Y21 V1 + Y22 V2
     // with every port current into the stage. A self admittance is G + jwC
     // + 1/(jwL), so that its susceptance also has a slope across the band. A
-    // transfer admittance is G + jwC. The forward current is limited by a
-    // Rapp law, which gives the compression curve.
+    // transfer admittance is G + jwC. The forward current goes through two
+    // Rapp laws in turn: a soft one of sharpness 1, whose cubic term sets the
+    // intermodulation at small signal, and the knee, which sets compression.
     branch (rfin, vss) input_coil;
     branch (mid, vss) interstage_coil;
     branch (pad, vss) output_coil;
@@ -31,6 +32,7 @@ module pa_driver_model(rfin, pad, vss);
     parameter real driver_output_inductance_h = 0 from [0:inf);
     parameter real driver_saturation_current_a = 10m from (0:inf);
     parameter real driver_knee_sharpness = 2 from [0.5:20];
+    parameter real driver_soft_saturation_current_a = 1k from (0:inf);  // 1 kA: no soft law
 
     // OUTPUT STAGE WITH PAD PROTECTION, MID TO PAD
     parameter real output_input_conductance_s = 20m from [0:inf);
@@ -45,6 +47,7 @@ module pa_driver_model(rfin, pad, vss);
     parameter real output_output_inductance_h = 0 from [0:inf);
     parameter real output_saturation_current_a = 40m from (0:inf);
     parameter real output_knee_sharpness = 2 from [0.5:20];
+    parameter real output_soft_saturation_current_a = 1k from (0:inf);
 
     real drive;
 
@@ -64,7 +67,8 @@ module pa_driver_model(rfin, pad, vss);
             + driver_reverse_capacitance_f*ddt(V(mid, vss));
         drive = driver_forward_conductance_s*V(rfin, vss)
             + driver_forward_capacitance_f*ddt(V(rfin, vss));
-        I(mid, vss) <+ rapp(drive, driver_saturation_current_a, driver_knee_sharpness)
+        I(mid, vss) <+ rapp(rapp(drive, driver_soft_saturation_current_a, 1),
+                driver_saturation_current_a, driver_knee_sharpness)
             + driver_output_conductance_s*V(mid, vss)
             + driver_output_capacitance_f*ddt(V(mid, vss));
 
@@ -75,7 +79,8 @@ module pa_driver_model(rfin, pad, vss);
             + output_reverse_capacitance_f*ddt(V(pad, vss));
         drive = output_forward_conductance_s*V(mid, vss)
             + output_forward_capacitance_f*ddt(V(mid, vss));
-        I(pad, vss) <+ rapp(drive, output_saturation_current_a, output_knee_sharpness)
+        I(pad, vss) <+ rapp(rapp(drive, output_soft_saturation_current_a, 1),
+                output_saturation_current_a, output_knee_sharpness)
             + output_output_conductance_s*V(pad, vss)
             + output_output_capacitance_f*ddt(V(pad, vss));
 

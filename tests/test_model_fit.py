@@ -107,10 +107,28 @@ def test_describing_gain_limits():
 def test_fit_rapp_recovers_known_law(saturation, sharpness):
     drive = np.geomspace(2e-3, 2.2 * saturation, 9)
     ratio = fit.describing_gain(drive, saturation, sharpness)
-    found_saturation, found_sharpness, misfit = fit.fit_rapp(drive, ratio)
+    found_saturation, found_sharpness, found_soft, misfit = fit.fit_rapp(drive, ratio)
     assert found_saturation == pytest.approx(saturation, rel=0.03)
-    assert found_sharpness == pytest.approx(sharpness, rel=0.05)
+    # a weak soft law trades a little sharpness; it stays well clear of the drive
+    assert found_sharpness == pytest.approx(sharpness, rel=0.15)
+    assert found_soft > 2 * drive.max()
     assert misfit < 0.01
+
+
+# a sharp knee at 20 mA behind a soft law of 45 mA, as the driver stage shows
+def test_fit_rapp_recovers_soft_law():
+    drive = np.geomspace(1e-3, 0.04, 10)
+    ratio = fit.describing_gain(drive, 0.02, 6.0, 0.045)
+    found_saturation, found_sharpness, found_soft, misfit = fit.fit_rapp(drive, ratio)
+    assert found_soft == pytest.approx(0.045, rel=0.1)
+    assert found_saturation == pytest.approx(0.02, rel=0.1)
+    assert misfit < 0.01
+
+
+def test_soft_law_cubic_term():
+    # 3/8 of (A/soft)^2 off the gain at small signal
+    gain = fit.describing_gain(0.005, 1e3, 2.0, 0.05)[0]
+    assert 1 - gain == pytest.approx(3 / 8 * 0.1 ** 2, rel=0.05)
 
 
 def test_fit_rapp_in_any_order():

@@ -21,12 +21,19 @@ out. A transfer admittance (Y12, Y21) is G + jwC, and its C may be negative.
 The two coils at `mid` are one branch of their parallel value, because two
 ideal coils in parallel leave the DC solution singular.
 
-The forward current goes through the Rapp law
+The forward current goes through two Rapp laws in turn,
 
-F(x) = x / (1 + |x / Isat|^(2p))^(1/(2p))
+R(x; I, p) = x / (1 + |x / I|^(2p))^(1/(2p))
 
-with saturation current Isat and knee sharpness p. At small signal F(x) = x,
-so the 60 GHz gain of the model is exactly the cascade of the two fitted Y
+F(x) = R(R(x; Isoft, 1); Isat, p)
+
+The soft law, of sharpness 1, has a cubic term at small signal (the gain
+falls by 3/8 (A/Isoft)^2 for a sine of amplitude A), so it sets the
+third-order intermodulation. The knee, with saturation current Isat and
+sharpness p, sets the compression point. A Rapp law sharper than 1 has no
+cubic term, and the stages' curves need both: their gain falls as the square
+of the drive below -1 dB and then turns sharply. At small signal F(x) = x, so
+the 60 GHz gain of the model is exactly the cascade of the two fitted Y
 matrices between 50 ohm ports.
 
 ## Parameters
@@ -43,6 +50,7 @@ Each name below carries the prefix `driver_` or `output_`.
 | `output_capacitance_f`, `output_inductance_h` | F, H | Im Y22 and its slope at 60 GHz |
 | `saturation_current_a` | A | the stage's compression curve |
 | `knee_sharpness` | 1 | the stage's compression curve, within 0.5 to 20 |
+| `soft_saturation_current_a` | A | the stage's compression curve, within 1 to 30 times its strongest drive (1 kA leaves it out) |
 
 ## Fit
 
@@ -79,8 +87,8 @@ from `$SIGNOFF_NETLIST` are the only copies, and the signal path is cut at
   longer. The output stage drives the pad network into 50 ohm.
 - The drive of a level is |Y21| times the fundamental at the stage's input,
   and its ratio is the stage's voltage gain over that at the weakest level.
-  Isat and p minimise the dB error between that ratio and the describing
-  function of the Rapp law on a sine, over the levels compressed by at most
+  Isat, p and Isoft minimise the dB error between that ratio and the
+  describing function of the forward law on a sine, over the levels compressed by at most
   4 dB. A curve that never compresses by 1 dB, or a fit worse than 0.5 dB
   rms, fails the testbench.
 
