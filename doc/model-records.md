@@ -53,74 +53,75 @@ more than 0.2 away from three times the slope of the tones.
 - AM-PM is the phase of the load voltage against the source voltage, less
   its value at -30 dBm.
 
-## Results at tt on the hand-set card
+## Results on the fitted cards
 
-The model testbench's fitted card has not landed yet, so these records come
-from the hand-set card `tests/cases/model_card_typical.sp`, not from any
-block run. It was set for about 16 dB of gain and 6 dBm OP1dB at 60 GHz with
-ports near 50 ohm, and knee sharpness 1 on both stages. The figures show what
-the targets measure, not what the driver does. They were made by
-`make model-records CORNER=tt MODEL_CARD=tests/cases/model_card_typical.sp FIGURES=doc`
-on commit 9bf657c (the model, hand card, tt), in 36 s. Every log was free of
-warnings. The other corners were not run, because with the hand card they
-would repeat tt.
+These records come from the model with the cards that the model testbench
+fitted from block runs of the extracted core at each corner, made by
+`make model-card model-records CORNER=C` on the tree of commit 1754848
+(`FIGURES=doc` at tt). Every figure is the model's, not the driver's. Every
+log was free of warnings.
 
-| figure | value |
-|---|---|
-| small-signal gain at 60 GHz (transient at -30 dBm) | 15.91 dB |
-| small-signal gain at 60 GHz (`.ac`) | 15.93 dB |
-| OP1dB | 5.82 dBm |
-| IP1dB | -9.09 dBm |
-| saturated output power (at +15 dBm in) | 12.92 dBm |
-| AM-PM at IP1dB | +0.84 deg |
-| AM-PM at +15 dBm in | +6.45 deg |
-| OIP3, lower side (59.85 GHz) | 15.59 dBm |
-| OIP3, upper side (60.15 GHz) | 15.61 dBm |
-| IIP3 | -0.33 dBm |
-| slopes of tones, lower and upper products | 0.998, 2.994, 2.994 dB/dB |
-| OIP3 above OP1dB | 9.77 dB |
-| small-signal gain over 57 to 64 GHz (`.ac`) | 14.94 to 16.28 dB |
-| worst input match over 57 to 64 GHz (`.ac`) | -14.3 dB |
-| output power at the 60 GHz IP1dB over 57 to 64 GHz | 5.01 to 6.06 dBm |
-| compression at the 60 GHz IP1dB, at 60 GHz and worst in band | 1.00 and 1.11 dB |
-| transient against `.ac`, worst over the band | 0.014 dB, 0.11 deg |
+| figure | tt | slow_hot | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| small-signal gain at 60 GHz, transient at -30 dBm (dB) | 15.86 | 13.32 | 15.67 | 17.97 | 16.36 |
+| OP1dB (dBm) | 7.14 | 5.70 | 5.62 | 7.42 | 7.56 |
+| IP1dB (dBm) | -7.72 | -6.62 | -9.05 | -9.55 | -7.80 |
+| output power at +15 dBm in (dBm) | 9.34 | 8.30 | 8.14 | 10.13 | 10.32 |
+| AM-PM at IP1dB (deg) | +1.4 | +1.0 | +0.8 | +2.4 | +2.6 |
+| AM-PM at +15 dBm in (deg) | +22.9 | +14.6 | +18.0 | +30.7 | +27.8 |
+| OIP3, worse side (dBm) | 18.15 | 19.61 | 21.34 | 17.60 | 18.02 |
+| IIP3 (dBm) | 2.30 | 6.29 | 5.67 | -0.36 | 1.68 |
+| OIP3 above OP1dB (dB) | 11.01 | 13.91 | 15.71 | 10.18 | 10.46 |
+| slope of the lower and upper products (dB/dB) | 3.00, 2.99 | 3.01, 3.01 | 3.05, 3.05 | 3.00, 3.00 | 3.00, 3.00 |
+| small-signal gain over 57 to 64 GHz, `.ac` (dB) | 12.7 to 16.6 | 11.0 to 13.5 | 12.7 to 16.0 | 12.2 to 19.3 | 10.9 to 17.5 |
+| worst input match over 57 to 64 GHz, `.ac` (dB) | -6.2 | -9.0 | -8.2 | -3.4 | -4.0 |
+| output power at the 60 GHz IP1dB over 57 to 64 GHz (dBm) | 4.0 to 7.8 | 3.5 to 5.9 | 2.9 to 5.9 | 1.9 to 8.9 | 2.2 to 8.9 |
+| compression at the 60 GHz IP1dB, worst in band (dB) | 1.03 | 1.00 | 1.06 | 0.99 | 1.04 |
 
-The 0.014 dB between the transient and the `.ac` gain is the Rapp law's soft
-knee, which already compresses the gain by that much at -30 dBm. OIP3 lies
-9.8 dB above OP1dB, near the 9.6 dB of a pure cubic, as a knee sharpness of 1
-should give.
+The model's OP1dB lies 0.6 to 1.05 dB above the whole driver's from the
+compression testbench on transistors (doc/model.md), so its saturated power
+and intercept should be read with that margin. OIP3 lies 10 to 16 dB above
+OP1dB, more than the 9.6 dB of a pure cubic, because each stage's knee is
+sharper than its soft law. The AM-PM comes only from the compressed forward
+current working into the reactive parts of the stages' admittances.
 
-![AM-AM and AM-PM at 60 GHz, model, hand card, tt](model_amam.png)
+![AM-AM and AM-PM at 60 GHz, model, fitted card, tt](model_amam.png)
 
-![Two tones at 60 GHz, model, hand card, tt](model_ip3.png)
+![Two tones at 60 GHz, model, fitted card, tt](model_ip3.png)
 
-![Output power and gain over 57 to 64 GHz, model, hand card, tt](model_band.png)
+![Output power and gain over 57 to 64 GHz, model, fitted card, tt](model_band.png)
 
 The plots are drawn by `model/records.py` through the same make command.
 
-### Band table
+### Band against transistors
 
-Output power from the transient, model, hand card, tt.
+The model holds its transfer admittances at their 60 GHz values and each
+self admittance as one C and one L, so its band shape is its own. At tt the
+small-signal gain departs from the whole driver's S21 on transistors (the
+sparam testbench of the clean-clone sign-off run of commit 143047d, extracted
+core) by up to 2.6 dB at the band edge.
 
-| GHz | out at -30 dBm | gain | out at -9.09 dBm | gain |
-|---|---|---|---|---|
-| 57.0 | -13.74 dBm | 16.26 dB | 6.06 dBm | 15.15 dB |
-| 58.0 | -13.80 dBm | 16.20 dB | 6.03 dBm | 15.12 dB |
-| 59.0 | -13.92 dBm | 16.08 dB | 5.94 dBm | 15.04 dB |
-| 60.0 | -14.09 dBm | 15.91 dB | 5.82 dBm | 14.91 dB |
-| 61.0 | -14.29 dBm | 15.71 dB | 5.66 dBm | 14.75 dB |
-| 62.0 | -14.53 dBm | 15.47 dB | 5.47 dBm | 14.56 dB |
-| 63.0 | -14.79 dBm | 15.21 dB | 5.25 dBm | 14.34 dB |
-| 64.0 | -15.08 dBm | 14.92 dB | 5.01 dBm | 14.10 dB |
+| GHz | driver S21, transistors | model gain at -30 dBm | model output at -7.72 dBm in |
+|---|---|---|---|
+| 57 | 15.31 dB | 12.72 dB | 4.05 dBm |
+| 58 | 15.70 dB | 13.98 dB | 5.30 dBm |
+| 59 | 15.88 dB | 15.05 dB | 6.35 dBm |
+| 60 | 15.85 dB | 15.86 dB | 7.15 dBm |
+| 61 | 15.71 dB | 16.36 dB | 7.64 dBm |
+| 62 | 15.96 dB | 16.56 dB | 7.81 dBm |
+| 63 | 16.24 dB | 16.45 dB | 7.72 dBm |
+| 64 | 15.65 dB | 16.08 dB | 7.40 dBm |
 
-The run also holds the half-GHz points between these rows.
+The band record therefore shows the model's response and not the driver's
+beyond about 1 GHz from 60 GHz. A fit of each admittance across the band is
+not built.
 
 ## Failures
 
 ### Third-order slope with a sharp knee
 
 With knee sharpness 2 on both stages (the model's default, card
-`tests/cases/model_card_sharp_knee.sp`, otherwise the hand card),
+`tests/cases/model_card_sharp_knee.sp`, otherwise the hand-set test card `tests/cases/model_card_typical.sp`),
 `make model-ip3 CORNER=tt MODEL_CARD=tests/cases/model_card_sharp_knee.sp
 RECORDS=build/model-records/sharp_knee` on commit 9bf657c (the model, tt)
 fails its slope check. The third-order products rise about 5 dB per dB.
@@ -138,7 +139,7 @@ x / (1 + |x/L|^2p)^(1/2p) has no cubic term for p above 1, and its first
 term past the linear one is of order 2p + 1, so for p = 2 the products are of fifth order in
 the small-signal region and a third-order intercept is not defined there.
 The "OIP3" that the target prints for this card (39.9 dBm, 29 dB above its
-OP1dB of 10.95 dBm) is meaningless, which is why the target fails. When the
-fitted card has a knee sharpness above 1 on either stage, `model-ip3` will
-fail the same way, and the record must then be read as a failure of the
-model's law at small signal, not of the driver.
+OP1dB of 10.95 dBm) is meaningless, which is why the target fails. The first
+fitted cards had knees of sharpness 1.4 to 2.2 and failed the same way. The
+model now puts a soft law of sharpness 1 ahead of each knee, fitted from the
+same curve, and the fitted cards pass (doc/notes/model-cubic-term.md).

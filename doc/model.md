@@ -119,30 +119,38 @@ when the compiled model departs from the cascade of its card by more than
 
 ## Results
 
-Extracted output stage and pad protection, `signoff sim
-signoff/pa_driver.toml model --corner C`:
+Extracted output stage and pad protection, `make model-card CORNER=C`
+(`signoff sim signoff/pa_driver.toml model --corner C`) on the tree of commit
+1754848. The compression testbench's OP1dB of the whole driver is from the
+clean-clone sign-off run of commit 143047d, on the same core.
 
-| corner | driver S21 | model gain | gain error | model OP1dB |
+| corner | driver S21 | model gain | gain error | model OP1dB | driver OP1dB, compression testbench |
+|---|---|---|---|---|---|
+| tt | 15.852 dB | 15.852 dB | 0.000 dB | 7.19 dBm | 6.34 dBm |
+| slow_hot | 13.328 dB | 13.324 dB | 0.004 dB | 5.74 dBm | 4.69 dBm |
+| slow_cold | 15.676 dB | 15.671 dB | 0.005 dB | 5.67 dBm | 4.73 dBm |
+| fast_cold | 17.962 dB | 17.962 dB | 0.001 dB | 7.67 dBm | 7.03 dBm |
+| fast_hot | 16.348 dB | 16.347 dB | 0.000 dB | 7.78 dBm | 6.75 dBm |
+
+| corner | driver Isat, p, Isoft | fit rms | output Isat, p, Isoft | fit rms |
 |---|---|---|---|---|
-| tt | 15.852 dB | 15.852 dB | 0.000 dB | 7.09 dBm |
-| slow_hot | 13.328 dB | 13.324 dB | 0.004 dB | 5.75 dBm |
-| slow_cold | 15.676 dB | 15.671 dB | 0.005 dB | 5.71 dBm |
-| fast_cold | 17.962 dB | 17.962 dB | 0.001 dB | 7.72 dBm |
-| fast_hot | 16.348 dB | 16.347 dB | 0.000 dB | 7.73 dBm |
+| tt | 17.5 mA, 5.44, 41.2 mA | 0.030 dB | 39.3 mA, 3.36, 102 mA | 0.003 dB |
+| slow_hot | 14.3 mA, 2.59, 35.3 mA | 0.024 dB | 35.2 mA, 2.44, 144 mA | 0.026 dB |
+| slow_cold | 12.6 mA, 2.98, 35.1 mA | 0.038 dB | 33.4 mA, 2.15, 191 mA | 0.028 dB |
+| fast_cold | 25.9 mA, 10.1, 52.4 mA | 0.068 dB | 51.5 mA, 2.41, 113 mA | 0.021 dB |
+| fast_hot | 28.7 mA, 4.71, 56.1 mA | 0.024 dB | 48.5 mA, 2.72, 140 mA | 0.037 dB |
 
-A corner takes 2.7 to 3.3 minutes on one core, most of it in the two
+A corner takes about 2.5 minutes on one core, most of it in the two
 compression runs (`driver_levels`, `output_levels`). Every run log prints the
 HBT thermal NaN message once and, at slow_hot, slow_cold and fast_hot, the
 kit's rppd vmax warning, all at operating points, none inside a transient
 step. The testbench fails on a warning that stands inside a transient.
 
-The model's OP1dB is 5.71 to 7.73 dBm, where the compression testbench
-gives the driver 4.69 to 7.03 dBm on the same core (extracted figures in the
-README), so the model reads 1.06 dB high at slow_hot. Its stages' curves are
-read 0.4 ns into each step, the output stage's from a 50 ohm source, and the
-driver's without the pad protection in its load. Only the forward current
-compresses. The model should therefore not stand in for the driver's own
-compression figures.
+The model's OP1dB reads 0.6 to 1.05 dB above the compression testbench's.
+Its stages' curves are read 0.4 ns into each step, the output stage's from a
+50 ohm source, and the driver's without the pad protection in its load. Only
+the forward current compresses. The model should therefore not stand in for
+the driver's own compression figures.
 
 With the planted interstage slip (`tests/faults/interstage_cap.patch`, the
 interstage plate drawn 4.4 um long), the model's gain reads 8.58 dB at
