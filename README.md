@@ -322,10 +322,13 @@ resistance.
 | `benches/hbm.sp` | 2 kV HBM discharge into the whole driver's pad, PD and NS | `pd_peak_v ns_peak_v`, knee, on-resistance, diode current per um, protection gate-to-drain, C_N and C_series voltage, collector excursion |
 | `benches/power.sp` | power-up of VCC and iref | `dc_power_mw`, DC Vce of each HBT group, driver base current, reference and cascode feed headroom |
 | `benches/bias_loop.sp` | Tian loop gain of the beta-helper loop | `phase_margin_deg loop_ugf_hz loop_dc_gain_db` |
+| `model` (`python3 -m model.bench`) | block runs of the driver and the output stage, the model's fit, and the compiled model against the driver's S21 | `gain_error_db gain_db op1db_dbm driver_s21_db`, the fitted laws |
 
 S-parameter, stability and compression figures are computed by `rf/` from the
 Touchstone and waveform files that the testbenches write. Rollett K and the
 interpolation at 60 GHz come from scikit-rf, and |delta| from our own
 formula, since scikit-rf has no public one. Its tests are in
-`tests/`, with their inputs in `tests/cases/`. The planted bias fault is
-`tests/faults/reference_feed_ratio.patch`.
+`tests/`, with their inputs in `tests/cases/`. The planted faults are
+`tests/faults/reference_feed_ratio.patch` (the bias), `tests/faults/interstage_cap.patch`
+(the driver's interstage plate, which moves the model's gain) and
+`tests/faults/dn_drain_via_missing.patch` (the pad protection's layout).
