@@ -496,8 +496,9 @@ def measure(folder):
 
     # FIT
     parameters = {}
-    parameters.update(fit.stage_parameters("driver", y_driver, slope_driver))
-    parameters.update(fit.stage_parameters("output", y_output, slope_output))
+    parameters.update(fit.stage_parameters("driver", y_driver, slope_driver, outer=("input",)))
+    parameters.update(fit.stage_parameters("output", y_output, slope_output, outer=("output",)))
+    fit.interstage_conductance(parameters)
     driver_saturation, driver_sharpness, driver_soft, driver_misfit = fit.fit_rapp(driver_drive, driver_ratio)
     output_saturation, output_sharpness, output_soft, output_misfit = fit.fit_rapp(output_drive, output_ratio)
     for name, misfit in (("driver", driver_misfit), ("output", output_misfit)):

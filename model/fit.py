@@ -221,13 +221,18 @@ def fit_rapp(drive, ratio):
 
 
 # MODEL CARD
-def stage_parameters(prefix, y, slope, frequency=FIT_HZ):
-    """The model's parameters of one stage from its Y and dB/dw at the fit frequency."""
+def stage_parameters(prefix, y, slope, frequency=FIT_HZ, outer=("input", "output")):
+    """The model's parameters of one stage from its Y and dB/dw at the fit frequency.
+
+    A conductance at a port in outer must not be negative. The port at the
+    interstage node is left to interstage_conductance, which checks the two
+    stages' conductances there together.
+    """
     omega = 2 * np.pi * frequency
     input_c, input_l = shunt_lc(y[0, 0].imag, slope[0, 0], frequency)
     output_c, output_l = shunt_lc(y[1, 1].imag, slope[1, 1], frequency)
     for name, value in (("input", y[0, 0].real), ("output", y[1, 1].real)):
-        if value < 0:
+        if name in outer and value < 0:
             raise MeasurementError(f"{prefix} {name} conductance {value * 1e3:.3f} mS is negative")
     return {
         f"{prefix}_input_conductance_s": y[0, 0].real,
@@ -241,6 +246,14 @@ def stage_parameters(prefix, y, slope, frequency=FIT_HZ):
         f"{prefix}_output_capacitance_f": output_c,
         f"{prefix}_output_inductance_h": output_l,
     }
+
+
+def interstage_conductance(parameters):
+    """The conductance at the interstage node, which must not be negative."""
+    total = parameters["driver_output_conductance_s"] + parameters["output_input_conductance_s"]
+    if total < 0:
+        raise MeasurementError(f"interstage conductance {total * 1e3:.3f} mS is negative")
+    return total
 
 
 def model_y(parameters, frequency=FIT_HZ):

@@ -27,7 +27,7 @@ module pa_driver_model(rfin, pad, vss);
     parameter real driver_reverse_capacitance_f = 0;
     parameter real driver_forward_conductance_s = 0.1;
     parameter real driver_forward_capacitance_f = 0;
-    parameter real driver_output_conductance_s = 20m from [0:inf);
+    parameter real driver_output_conductance_s = 20m;  // may be negative where output_input_conductance_s outweighs it
     parameter real driver_output_capacitance_f = 0 from [0:inf);
     parameter real driver_output_inductance_h = 0 from [0:inf);
     parameter real driver_saturation_current_a = 10m from (0:inf);
@@ -35,7 +35,7 @@ module pa_driver_model(rfin, pad, vss);
     parameter real driver_soft_saturation_current_a = 1k from (0:inf);  // 1 kA: no soft law
 
     // OUTPUT STAGE WITH PAD PROTECTION, MID TO PAD
-    parameter real output_input_conductance_s = 20m from [0:inf);
+    parameter real output_input_conductance_s = 20m;
     parameter real output_input_capacitance_f = 0 from [0:inf);
     parameter real output_input_inductance_h = 0 from [0:inf);
     parameter real output_reverse_conductance_s = 0;

@@ -166,6 +166,21 @@ def test_card_refuses_negative_conductance():
         fit.stage_parameters("driver", stage, np.zeros((2, 2)))
 
 
+# The driver's output conductance may go negative at the interstage node
+# while the output stage's input outweighs it, in either order of size.
+@pytest.mark.parametrize("driver_g, output_g, passes", [(-0.0001, 0.02, True), (-0.02, 0.0001, False),
+                                                        (0.02, -0.0001, True), (0.0001, -0.02, False)])
+def test_interstage_conductance_sum(driver_g, output_g, passes):
+    zero = np.zeros((2, 2))
+    parameters = fit.stage_parameters("driver", np.array([[0.02, 0], [0.1, driver_g]]), zero, outer=("input",))
+    parameters.update(fit.stage_parameters("output", np.array([[output_g, 0], [0.1, 0.02]]), zero, outer=("output",)))
+    if passes:
+        assert fit.interstage_conductance(parameters) == pytest.approx(driver_g + output_g)
+    else:
+        with pytest.raises(MeasurementError):
+            fit.interstage_conductance(parameters)
+
+
 # SIMULATION OUTPUT
 def test_curve_of_missing_record(tmp_path):
     with pytest.raises(MeasurementError):
