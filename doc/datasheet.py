@@ -212,10 +212,12 @@ def model_section(run, tag):
         return "The model testbench has not run yet, so the model's figures are not yet run."
     figures = {}
     for corner in corners:
-        for log in ("run.log", "post.log"):
+        for log in ("run.log", "post.log", "command.log"):
             if (folder / corner / log).is_file():
                 for figure, value in read_printed(folder / corner / log).items():
                     figures.setdefault(figure, {})[corner] = value
+    if not figures:
+        raise MeasurementError(f"{folder}: the model testbench printed no figure")
     lines = [f"Figures that the model testbench printed in run {tag}.", "",
              "| figure | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
     for figure in sorted(figures):
