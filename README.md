@@ -30,9 +30,10 @@ extracted netlists with the drawn straps and plate inductances (see Layout).
 
 ## Results
 
-The extracted figures below come from `signoff run signoff/pa_driver.toml`
-of 2026-12-23 on the tree of commit 664998c, which ended SIGNOFF OPEN in 19
-minutes on 8 cores. The output stage and the pad protection are their
+The extracted figures below come from `signoff run signoff/pa_driver.toml
+--release` of 2026-12-24 on the tree of commit 9fafc90, whose specification
+rows took 15 minutes and its two planted faults 7 minutes on 8 cores. Every figure except the model's equals that of the clean-clone
+run of commit 143047d. The output stage and the pad protection are their
 extracted netlists (Magic, capacitance only) with the drawn straps and plate
 inductances of `spice/straps.sp`. The input match, the driver and the bias
 mirror are schematics with estimated wire loads and returns, so signoff
@@ -78,9 +79,9 @@ reference feed), so the two columns compare designs as well as extraction.
 | cascode feed headroom below VCC | at least 0.2 V | 0.39 V | 0.39 V | slow_hot | 0.39 to 0.62 V | met |
 | reference headroom below VCC | at least 0.3 V | 0.51 V | 0.52 V | slow_cold | 0.52 to 1.03 V | met |
 
-The two model rows come from `signoff sim signoff/pa_driver.toml model
---corner C` at each corner on the same extracted core, outside that run.
-`doc/model.md` describes the model and its fit.
+The two model rows come from the model testbench of the same run.
+`doc/model.md` describes the model and its fit, `doc/model-records.md` the
+long records made on it, and `doc/datasheet.md` is the datasheet.
 
 ![S21, S22 and pad network loss at the five corners](doc/sparam.png)
 
@@ -253,13 +254,31 @@ rows can be drawn.
 
 ![network loss against HBM peak over the drawn diode size](doc/diode_tradeoff.png)
 
-The whole sign-off run at commit 037d42c (`signoff run signoff/pa_driver.toml`,
-15.6 minutes) ended SIGNOFF OPEN, with only the pending hbm_pd, hbm_ns and
-model_gain rows failing.
-
 `signoff/pending` lists every row and part that is not met or not built,
 with its figure and reason, and `doc/design_review.rst` keeps the review
 findings.
+
+## Open at release
+
+`signoff run signoff/pa_driver.toml --release` (the run above) left open the
+two discharge rows, which the locked limits record as out of reach, and the
+items below. Each stands in `signoff/pending` with its full reason. The same
+run also failed the planted interstage slip, because the model testbench
+stopped at fast_cold on a negative driver output conductance in the slipped
+copy. Commit 3a0b167 checks the two stages' conductances at the interstage
+node together. `signoff run signoff/pa_driver.toml --only faults` on the tree
+of commit 8388865 then passed both planted circuit faults: with the slip the
+model's gain reads 8.58 dB at slow_hot, and 8.58 to 11.57 dB over the corners.
+
+| item | figure | reason |
+|---|---|---|
+| `cb_peak_vce` | 2.27 V at fast_cold, at most 2.0 V | the drawn output network loads the CB collector harder than the schematic's; three attempts recorded |
+| `cb_reverse_bias` | -0.31 V at tt, at least 0 V | the same cause and attempts |
+| `crossing_cb_reverse_bias` | -0.064 V at ss_bcs_hbt_cold (schematic) | the cascode-base stack falls at that crossing |
+| `soa_standby` | full VCC on the feed PMOS drains with no reference current | no testbench holds that state, and no clamp is built |
+| `soa_pad_diodes_drive` | about 1.73 V drain to bulk on both pad diodes at fast_cold, against 1.6 V | not run with the SOA check and not mended |
+| `pad_drain_trunk_straps` | about 10 and 14 pH of drain trunk left out of every simulation | the trunk is not recorded as straps |
+| `compression_time` | about 9 minutes a corner, against 5 | 180 single-finger pad devices in the extracted netlist |
 
 ## Set-up
 
@@ -275,7 +294,7 @@ make test       # tests of the measurement code
 ```
 
 `make signoff` uses every core of the machine. The driver's configuration
-took 19 minutes on 8 cores in the run above, most of it in the compression
+took 22 minutes on 8 cores in the run above, most of it in the compression
 testbench on the extracted pad protection's 180 single-finger devices, and
 each drawn block's under a minute.
 `make sim BENCH=sparam CORNER=tt` runs one testbench at one corner, and
