@@ -267,7 +267,7 @@ run also failed the planted interstage slip, because the model testbench
 stopped at fast_cold on a negative driver output conductance in the slipped
 copy. Commit 3a0b167 checks the two stages' conductances at the interstage
 node together. `signoff run signoff/pa_driver.toml --only faults` on the tree
-of commit 8388865 then passed both planted circuit faults: with the slip the
+of commit 3a0b167 then passed both planted circuit faults: with the slip the
 model's gain reads 8.58 dB at slow_hot, and 8.58 to 11.57 dB over the corners.
 
 | item | figure | reason |
