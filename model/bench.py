@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from model import fit
+from model.tones import emf_of
 from rf import MeasurementError
 from rf.compression import compression_point, fundamental, power_dbm, read_record, require_end
 from rf.touchstone import read_s2p
@@ -167,7 +168,7 @@ def level_control(name, levels, probes):
     """A control block that runs one short transient per level and writes each probe."""
     lines = [".control", "set num_threads=1", f"save {' '.join(f'v({probe})' for probe in probes)}"]
     for index, power in enumerate(levels):
-        amplitude = np.sqrt(8 * BLOCK_OHM * 1e-3 * 10 ** (power / 10))
+        amplitude = emf_of(power, BLOCK_OHM)
         lines.append(f"alter vs sin = [ 0 {amplitude:.6e} {FUNDAMENTAL_HZ:g} ]")
         lines.append(f"tran 0.25p {STOP_S:.6e} {RECORD_FROM_S:.6e} 0.25p")
         for probe in probes:
@@ -178,7 +179,7 @@ def level_control(name, levels, probes):
 
 def staircase_source(levels):
     """Sine sources in series from s1 to ground, each adding the next level's amplitude at its step."""
-    amplitudes = [np.sqrt(8 * BLOCK_OHM * 1e-3 * 10 ** (power / 10)) for power in levels]
+    amplitudes = [emf_of(power, BLOCK_OHM) for power in levels]
     if any(later <= earlier for earlier, later in zip(amplitudes, amplitudes[1:])):
         raise MeasurementError("staircase levels must rise")
     lines = []
