@@ -144,7 +144,12 @@ A corner takes about 2.5 minutes on one core, most of it in the two
 compression runs (`driver_levels`, `output_levels`). Every run log prints the
 HBT thermal NaN message once and, at slow_hot, slow_cold and fast_hot, the
 kit's rppd vmax warning, all at operating points, none inside a transient
-step. The testbench fails on a warning that stands inside a transient.
+step. In the release run (tree of 9fafc90) the slow_cold
+output-stage transient also printed one "singular matrix" at the node inside
+an rppd of the bias feed, during the first Newton attempt of its operating
+point, before dynamic gmin stepping converged. It is the same diverged
+attempt that doc/notes/operating-point-nan.md describes, and no figure comes
+from it. The testbench fails on a warning that stands inside a transient.
 
 The model's OP1dB reads 0.6 to 1.05 dB above the compression testbench's.
 Its stages' curves are read 0.4 ns into each step, the output stage's from a
