@@ -412,3 +412,23 @@ extracted first drawings.
        claimed, the highest within the 3.0 V of the kit's hv SOA cards
      - ``hbm`` testbench; rows ``hbm_pd`` and ``hbm_ns`` (out of reach);
        README, Pad protection
+
+Found after release
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - AR1
+     - with VCC on and no reference current, the documents named only the
+       feed PMOS, yet the driver and output CB units stand at full VCC
+       collector to emitter
+     - low
+     - named in the datasheet's limiting values
+     - pending ``soa_standby``

@@ -275,7 +275,7 @@ model's gain reads 8.58 dB at slow_hot, and 8.58 to 11.57 dB over the corners.
 | `cb_peak_vce` | 2.27 V at fast_cold, at most 2.0 V | the drawn output network loads the CB collector harder than the schematic's; three attempts recorded |
 | `cb_reverse_bias` | -0.31 V at tt, at least 0 V | the same cause and attempts |
 | `crossing_cb_reverse_bias` | -0.064 V at ss_bcs_hbt_cold (schematic) | the cascode-base stack falls at that crossing |
-| `soa_standby` | full VCC on the feed PMOS drains with no reference current | no testbench holds that state, and no clamp is built |
+| `soa_standby` | full VCC on the feed PMOS drains, and from collector to emitter on the driver and output CB units, with no reference current | no testbench holds that state, and no clamp is built |
 | `soa_pad_diodes_drive` | about 1.73 V drain to bulk on both pad diodes at fast_cold, against 1.6 V | not run with the SOA check and not mended |
 | `pad_drain_trunk_straps` | about 10 and 14 pH of drain trunk left out of every simulation | the trunk is not recorded as straps |
 | `compression_time` | about 9 minutes a corner, against 5 | 180 single-finger pad devices in the extracted netlist |

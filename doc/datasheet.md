@@ -111,7 +111,9 @@ items:
 - At the strongest drive the pad swings 0.37 to 1.73 V, so both pad diodes
   see about 1.73 V from drain to bulk against 1.6 V.
 - With `vcc` on and no reference current, the reference and cascode-stack
-  feed PMOS see the full supply. No testbench holds that state.
+  feed PMOS see the full supply, and the driver and output CB units see it
+  from collector to emitter, against the 1.6 V `vce_max`. No testbench holds
+  that state.
 
 D_P and D_N have gates of 0.4 um and 0.45 um, shorter than the gates for
 which the process specification rates the thick oxide, so the kit states no
@@ -410,7 +412,7 @@ reason, and the table is copied from it.
 | `pa_driver:spec:hbm_ns` | 12.55 V at tt against 3.0 V (hbm testbench, the whole driver with the extracted output stage and pad protection), out of reach for the same cause as hbm_pd, with the same three attempts; 2.90 V at 0.25 kV |
 | `pa_driver:spec:cb_peak_vce` | 2.27 V at fast_cold against 2.0 V at the compression testbench's strongest drive (extracted output stage and pad protection; 2.08 V at fast_hot, 1.99 V at tt, 1.88 V at slow_cold, 1.72 V at slow_hot; the schematic of the first drawing's design gave 1.97 V at fast_cold). The drawn output network presents 14.4 + j13.1 ohm to the CB collector at 60 GHz where the schematic presented 10.8 + j5.9 ohm, and restoring the pad's capacitance breaks S22. Three attempts are recorded in doc/notes/output-stage-cb-stress-attempt-1-degeneration.md, -2-pad-arm.md and -3-load-and-feed.md |
 | `pa_driver:spec:cb_reverse_bias` | -0.31 V at tt against 0 V at the compression testbench's strongest drive (extracted output stage and pad protection; -0.28 V at slow_hot, fast_cold and fast_hot, -0.23 V at slow_cold; the schematic gave +0.029 V at slow_hot), for the same cause and with the same three attempts as cb_peak_vce |
-| `soa_standby` | with VCC on and no reference current, the drains of the reference and cascode-stack feed PMOS fall towards VSS and see the full VCC against the kit's 1.6 V (doc/notes/soa-check.md). No testbench holds that state yet, and a cascode or clamp on those drains is not built |
+| `soa_standby` | with VCC on and no reference current, the drains of the reference and cascode-stack feed PMOS fall towards VSS and see the full VCC against the kit's 1.6 V (doc/notes/soa-check.md). The driver and output CB units then stand at the full VCC from collector to emitter, against the kit's 1.6 V vce_max. No testbench holds that state yet, and a cascode or clamp on those drains is not built |
 | `crossing_cb_reverse_bias` | the CB's least collector-base voltage at the strongest drive is -0.004 V at ss_bcs_cold and -0.064 V at ss_bcs_hbt_cold (ss MOS, bcs resistors and capacitors, 1.9 V, -20 C; compression testbench at the crossings, schematic). The cascode-base stack falls at the wcs resistor corner by design and stands 0.02 to 0.05 V higher there (doc/notes/crossings.md) |
 | `soa_pad_diodes_drive` | at the strongest drive of the compression testbench the pad swings 0.37 to 1.73 V at fast_cold (1.61 V at tt), so both pad diodes see about 1.73 V from drain to bulk against the 1.6 V VDB_MAX of the kit's hv cards, which also allow 3.0 V of VDS on these source-on-bulk devices (doc/notes/soa-check.md). Not run with the SOA check and not mended |
 | `pad_drain_trunk_straps` | the pad protection's Metal2 drain trunk and buses between the pad landing and the diode rows are not recorded as straps, so their inductance is not simulated: by the bar formula about 10 pH to D_N and 14 pH to D_P, which would raise the diodes' effective capacitance at 60 GHz by roughly 15% and 20% (doc/notes/pad-drain-wiring.md). A port of its own for the trunk, or wider buses, is not drawn yet |
