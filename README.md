@@ -296,7 +296,9 @@ make test       # tests of the measurement code
 `make signoff` uses every core of the machine. The driver's configuration
 took 22 minutes on 8 cores in the run above, most of it in the compression
 testbench on the extracted pad protection's 180 single-finger devices, and
-each drawn block's under a minute.
+each drawn block's under a minute. The whole of `.ci/run`, on a clean clone
+of commit 74872aa with an empty HOME, took 31.8 minutes on 8 cores and 190
+CPU-minutes of user and system time (`/usr/bin/time`).
 `make sim BENCH=sparam CORNER=tt` runs one testbench at one corner, and
 `make sizing` writes the device tables of `sizing/` to `build/sizing/`.
 `make datasheet RUN=FOLDER` writes the generated tables of `doc/datasheet.md`
