@@ -297,8 +297,9 @@ make test       # tests of the measurement code
 took 22 minutes on 8 cores in the run above, most of it in the compression
 testbench on the extracted pad protection's 180 single-finger devices, and
 each drawn block's under a minute. The whole of `.ci/run`, on a clean clone
-of commit 74872aa with an empty HOME, took 31.8 minutes on 8 cores and 190
-CPU-minutes of user and system time (`/usr/bin/time`).
+with an empty HOME, took 28.5 minutes on 8 cores and 160 CPU-minutes of user
+and system time (`/usr/bin/time`) on commit 390b822, its last run, and 31.8
+minutes and 190 CPU-minutes on commit 74872aa.
 `make sim BENCH=sparam CORNER=tt` runs one testbench at one corner, and
 `make sizing` writes the device tables of `sizing/` to `build/sizing/`.
 `make datasheet RUN=FOLDER` writes the generated tables of `doc/datasheet.md`
